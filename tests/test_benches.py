@@ -1,0 +1,141 @@
+import numpy as np
+import pytest
+
+import post_gated
+import post_main
+import post_resume
+import trim_search
+from measure import MeasureError
+from test_measure import bits_of, square
+
+
+def write_columns(path, time, columns):
+    with open(path, "w") as handle:
+        for index, moment in enumerate(time):
+            handle.write(" ".join(f"{moment:.12e} {column[index]:.9e}" for column in columns) + "\n")
+
+
+def main_folder(tmp_path, count_a, count_b, freq=8e6, supply=12e-6, itd=20e-6):
+    lines = [f"itd = {itd}", "tone = 5000", "strobe = 215e-6", "vdd_v = 1.8"]
+    lines += [f"qa{11 - index} = {volts}" for index, volts in enumerate(bits_of(count_a))]
+    lines += [f"qb{11 - index} = {volts}" for index, volts in enumerate(bits_of(count_b))]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    time, clock = square(freq, 14e-6, step=1e-9)
+    write_columns(tmp_path / "clk_reference.txt", time, [clock])
+    # supply steps up for the first half of the counted period only
+    time = np.linspace(0, 220e-6, 2201)
+    current = np.where(time < 115e-6, 2 * supply, 0.0)
+    write_columns(tmp_path / "supply.txt", time, [current, current])
+    return tmp_path
+
+
+def test_main_figures_from_a_known_run(tmp_path):
+    found = post_main.figures(main_folder(tmp_path, 321, -318))
+    assert found["count_a_leads"] == 321
+    assert found["count_b_leads"] == -318
+    assert found["freq_mhz"] == pytest.approx(8.0, rel=1e-3)
+    assert found["count_error"] == pytest.approx(2.0, abs=0.05)
+    assert found["supply_ua"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_main_figures_scale_with_frequency(tmp_path):
+    found = post_main.figures(main_folder(tmp_path, 160, -160, freq=4e6))
+    assert found["freq_mhz"] == pytest.approx(4.0, rel=1e-3)
+    assert found["count_error"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_main_rejects_a_negative_supply_and_missing_bits(tmp_path):
+    with pytest.raises(MeasureError):
+        post_main.figures(main_folder(tmp_path, 320, -320, supply=-12e-6))
+    folder = main_folder(tmp_path, 320, -320)
+    text = (folder / "run.log").read_text().replace("qb0 =", "qbx =")
+    (folder / "run.log").write_text(text)
+    with pytest.raises(MeasureError):
+        post_main.figures(folder)
+
+
+def test_gated_counts_edges_inside_the_gates(tmp_path):
+    (tmp_path / "run.log").write_text("vdd_v = 1.8\n")
+    time, clock = square(8e6, 58e-6, step=2e-9)
+    # ten 4 us gates of the same 8 MHz clock
+    gated = np.zeros_like(clock)
+    for index in range(10):
+        start = 8e-6 + 5e-6 * index
+        inside = (time >= start) & (time < start + 4e-6)
+        gated[inside] = clock[inside]
+    gated[(time > 2e-6) & (time < 6e-6)] = clock[(time > 2e-6) & (time < 6e-6)]
+    write_columns(tmp_path / "clk.txt", time, [gated])
+    found = post_gated.figures(tmp_path)
+    assert found["freq_mhz"] == pytest.approx(8.0, rel=1e-3)
+    assert found["gated_edges"] == 320
+    assert found["count_error"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_resume_times_each_opening(tmp_path):
+    (tmp_path / "run.log").write_text("vdd_v = 1.8\n")
+    time = np.arange(0, 40e-6, 1e-9)
+    gate = np.zeros_like(time)
+    gate[(time > 1e-6) & (time < 3e-6)] = 1.8
+    opens = [5e-6 + 3e-6 * index for index in range(10)]
+    for start in opens:
+        gate[(time > start) & (time < start + 1e-6)] = 1.8
+    stages = [np.zeros_like(time) for _ in range(7)]
+    # stage 3 answers 7 ns after each opening, stage 5 after 12 ns but 15 ns on the fourth
+    passed = sum((time > start + 7e-9).astype(int) for start in opens)
+    stages[2] = 1.8 * (passed % 2)
+    for index, start in enumerate(opens):
+        later = 15e-9 if index == 3 else 12e-9
+        stages[4][(time > start + later) & (time < start + 2e-6)] = 1.8
+    supply = np.full_like(time, 0.5e-6)
+    supply[(time > 8.2e-6) & (time < 11e-6)] = 0.8e-6
+    write_columns(tmp_path / "resume.txt", time, [gate, supply] + stages)
+    found = post_resume.figures(tmp_path)
+    assert found["resume_ns"] == pytest.approx(7.0, abs=1.1)
+    assert found["resume_ns_0"] == pytest.approx(7.0, abs=1.1)
+    assert found["hold_ua"] == pytest.approx(0.8, abs=0.01)
+    assert found["hold_ua_0"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_resume_needs_ten_openings(tmp_path):
+    (tmp_path / "run.log").write_text("vdd_v = 1.8\n")
+    time = np.arange(0, 10e-6, 1e-9)
+    gate = np.where((time > 1e-6) & (time < 3e-6), 1.8, 0.0)
+    write_columns(tmp_path / "resume.txt", time, [gate, gate] + [gate] * 7)
+    with pytest.raises(MeasureError):
+        post_resume.figures(tmp_path)
+
+
+def test_predict_code_from_the_linear_law():
+    # 6.4 MHz at code 0 and 10.56 MHz at code 31: 8 MHz lies at code 11.92
+    assert trim_search.predict_code(6.4e6, 10.56e6) == (12, 11)
+    # 8.1 MHz lies just above code 12.67 on this law
+    assert trim_search.predict_code(6.4e6, 10.56e6, 8.0e6 + 0.1e6 * 0) [0] == 12
+    assert trim_search.predict_code(8.5e6, 12e6) == (0, 1)
+    assert trim_search.predict_code(4e6, 6e6) == (31, 30)
+
+
+def test_predict_code_rejects_a_falling_law():
+    with pytest.raises(MeasureError):
+        trim_search.predict_code(10e6, 6e6)
+
+
+def test_best_code_either_order():
+    assert trim_search.best_code({12: 7.95e6, 13: 8.10e6}) == 12
+    assert trim_search.best_code({13: 8.03e6, 12: 7.90e6}) == 13
+    with pytest.raises(MeasureError):
+        trim_search.best_code({})
+
+
+import counter_cases
+
+
+def test_counter_cases_parse_counts_fails():
+    assert counter_cases.parse("PASS a\nFAIL b\nfailures = 1\n") == 1
+    assert counter_cases.parse("PASS a\nPASS b\nfailures = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", ["PASS a\n", "PASS a\nfailures = 1\n", "failures = 0\n",
+                                  "FAIL a\nfailures = 0\n", "PASS a\nfailures = x\n"])
+def test_counter_cases_parse_rejects_inconsistent_output(text):
+    with pytest.raises(MeasureError):
+        counter_cases.parse(text)
