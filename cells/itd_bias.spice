@@ -35,8 +35,19 @@ XNCASC_REF ncasc ncasc ngate vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0
 XNREF ngate ngate vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 
 * NMOS outputs from iref
-* 1.0 uA into the ring reference diode
-XNRING nring_low ngate vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+* ring reference, a fixed quarter from iref and three quarters that track the supply
+* The ring's frequency at fixed current rises as vdd falls, because each node swings by
+* about 2 vdd - Vtn - Vtp a period. The share (vdd - Vgs) / R rises with vdd by about the
+* same fraction, and the trim array scales both parts alike.
+XNRING nring_low ngate vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* supply-tracking share
+* res_high_po rather than res_xhigh_po, whose temperature coefficient ngspice drops
+XSW_SHARE share_top en_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRES_SHARE share_top share vss sky130_fd_pr__res_high_po_0p35 l=740
+* diode and copy at the starving size, so Vgs tracks the ring's own NMOS
+XDIODE_SHARE share share vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XCOPY_SHARE nring_low share vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRING_CASC pgate_ring ncasc nring_low vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 * 0.25 uA into the tail reference diode
 XNTAIL ntail_low ngate vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,6 +126,7 @@ XTAIL_B_CASC ib_b pcasc tail_b_casc vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=5 nf
 * disable pulls
 XOFF_NGATE ngate en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_NCASC ncasc en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFF_SHARE share en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_VBN vbn en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_IB_A ib_a en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_IB_B ib_b en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -133,6 +145,8 @@ Cw_trim4_n trim4_n vss 1f
 Cw_ngate ngate vss 1f
 Cw_ncasc ncasc vss 1f
 Cw_nring_low nring_low vss 1f
+Cw_share share vss 1f
+Cw_share_top share_top vss 1f
 Cw_ntail_low ntail_low vss 1f
 Cw_pgate_ring pgate_ring vss 1f
 Cw_pgate_tail pgate_tail vss 1f

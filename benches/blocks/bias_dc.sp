@@ -1,6 +1,6 @@
 itd_bias currents, voltages, settling and standby
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/cells/itd_bias.spice
+.include ../../cells/itd_bias.spice
 .temp 27
 .param supply=1.8
 

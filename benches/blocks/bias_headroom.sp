@@ -1,6 +1,6 @@
 itd_bias output compliance over the load voltages
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/cells/itd_bias.spice
+.include ../../cells/itd_bias.spice
 .temp 27
 .param supply=1.8
 

@@ -1,6 +1,6 @@
 itd_comp thresholds, hysteresis and supply current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/cells/itd_comp.spice
+.include ../../cells/itd_comp.spice
 .temp 27
 .param supply=1.8
 

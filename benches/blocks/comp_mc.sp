@@ -1,6 +1,6 @@
 itd_comp threshold mismatch, 30 fixed-seed samples
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.include /work/main/cells/itd_comp.spice
+.include ../../cells/itd_comp.spice
 .temp 27
 .param supply=1.8
 

@@ -1,7 +1,7 @@
 itd_comp propagation delay and output edges with sine input
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/cells/itd_comp.spice
+.include ../../cells/itd_comp.spice
 .temp 27
 .param supply=1.8 frequency=5k
 

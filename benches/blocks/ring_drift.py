@@ -6,8 +6,9 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-RUN = os.environ.get("RING_RUN", "/tmp/work_ring/drift")
-CELLS = "/work/main/cells"
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+RUN = os.environ.get("RING_RUN", os.path.join(ROOT, "build", "blocks", "drift"))
+CELLS = os.path.join(ROOT, "cells")
 
 # Fixed bias: ideal I_ring into the vbn and vbp diodes
 FIXED_BIAS = """

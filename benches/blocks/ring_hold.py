@@ -5,8 +5,9 @@ import re
 import subprocess
 import sys
 
-RUN = os.environ.get("RING_RUN", "/tmp/work_ring/hold")
-CELLS = "/work/main/cells"
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+RUN = os.environ.get("RING_RUN", os.path.join(ROOT, "build", "blocks", "hold"))
+CELLS = os.path.join(ROOT, "cells")
 CORNER, TEMP, SUPPLY = "ff", 85, 1.98
 HOLD = 5e-3
 LAG = 3e-9

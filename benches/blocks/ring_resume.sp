@@ -1,8 +1,8 @@
 ring_resume: restart delay of itd_ring from ten hold phases
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/cells/itd_ring.spice
-.include /work/main/cells/itd_buf.spice
+.include ../../cells/itd_ring.spice
+.include ../../cells/itd_buf.spice
 .temp 27
 .param supply=1.8 iring=1.5u
 
