@@ -11,11 +11,11 @@ xbias iref en trim0 trim1 trim2 trim3 trim4 ib_a ib_b vbn vbp vdd vss itd_bias
 * window
 xwindow cmp_a cmp_b vss vss vdd vdd window sky130_fd_sc_hd__xor2_1
 
-* One delay gate gives the logic's direction flop 0.4 ns after both comparator lines have
+* One delay gate gives the logic's direction flop its data after both comparator lines have
 * settled, and one more holds the ring's gate until that flop has switched. The cells delay
 * both edges within 60 ps of each other, so the window length is kept.
-xdelay1 window vss vss vdd vdd window_d sky130_fd_sc_hd__dlygate4sd3_1
-xdelay2 window_d vss vss vdd vdd gate_1 sky130_fd_sc_hd__dlygate4sd3_1
+xdelay1 window vss vss vdd vdd window_d sky130_fd_sc_hd__dlygate4sd2_1
+xdelay2 window_d vss vss vdd vdd gate_1 sky130_fd_sc_hd__dlygate4sd2_1
 * halt from a saturated counter stops the ring inside a window
 xgate halt gate_1 vss vss vdd vdd gate sky130_fd_sc_hd__and2b_2
 
@@ -24,10 +24,10 @@ xring gate en vbn vbp tap vdd vss itd_ring
 xbuf tap en vbn vbp clk vdd vss itd_buf
 
 * idle follows the gate's fall by four delay gates and lets a waiting strobe through
-xidle1 gate vss vss vdd vdd idle_1 sky130_fd_sc_hd__dlygate4sd3_1
-xidle2 idle_1 vss vss vdd vdd idle_2 sky130_fd_sc_hd__dlygate4sd3_1
-xidle3 idle_2 vss vss vdd vdd idle_3 sky130_fd_sc_hd__dlygate4sd3_1
-xidle4 idle_3 vss vss vdd vdd idle_4 sky130_fd_sc_hd__dlygate4sd3_1
+xidle1 gate vss vss vdd vdd idle_1 sky130_fd_sc_hd__dlygate4sd2_1
+xidle2 idle_1 vss vss vdd vdd idle_2 sky130_fd_sc_hd__dlygate4sd2_1
+xidle3 idle_2 vss vss vdd vdd idle_3 sky130_fd_sc_hd__dlygate4sd2_1
+xidle4 idle_3 vss vss vdd vdd idle_4 sky130_fd_sc_hd__dlygate4sd2_1
 xrunning halt window_d vss vss vdd vdd running sky130_fd_sc_hd__and2b_1
 xidle running idle_4 vss vss vdd vdd idle sky130_fd_sc_hd__nor2_1
 

@@ -54,3 +54,14 @@ With I_ring fixed at 1.5 uA the ring ran 22.7 percent slow at 1.98 V and 85 C (r
 testbench, typical), because each node swings by about 2 vdd - Vtn - Vtp a period. The bias now
 makes three quarters of the ring reference from (vdd - Vgs) / R through a 740 um
 res_high_po_0p35, ahead of the trim array.
+
+Standby current of 2.3 uA at slow process and 85 C
+--------------------------------------------------
+
+The standby testbench read 2,340 nA at slow_cold with 85 C (a first full run of the benches),
+against 23 nA at typical. Separate ammeters put all of it in the six
+``sky130_fd_sc_hd__dlygate4sd3_1`` delay gates, 389 nA each. The kit's model of that cell's long
+high-Vt PMOS falls in a bin whose parameters fail ngspice's model check at ss (Pclm negative),
+which signoff's start-up file leaves unchecked, so the figure is a model artefact rather than a
+leakage we can trust. The glue now uses ``sky130_fd_sc_hd__dlygate4sd2_1``, which reads 8 pA in
+the same test.
