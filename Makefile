@@ -9,11 +9,11 @@ F ?= 5k
 
 all: rtl
 
-rtl: build/rtl/counter_pair.vvp
+rtl: build/rtl/itd_counter.vvp
 
-build/rtl/counter_pair.vvp: rtl/itd_counter.sv benches/counter_pair.sv
+build/rtl/itd_counter.vvp: rtl/itd_counter.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s counter_pair -o $@ $^
+	iverilog -g2012 -o $@ $<
 
 tables:
 	$(PYTHON) sizing/tables.py --out build/tables

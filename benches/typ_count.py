@@ -7,9 +7,9 @@ from measure import MeasureError, read_values
 
 
 def count_from(folder):
-    logs = sorted(pathlib.Path(folder).glob("spec/main/*/post.log"))
+    logs = sorted(pathlib.Path(folder).glob("spec/main/*/command.log"))
     if len(logs) != 1:
-        raise MeasureError(f"expected one post.log of the main bench under {folder}, found {len(logs)}")
+        raise MeasureError(f"expected one command.log of the main bench under {folder}, found {len(logs)}")
     values = read_values(logs[0])
     if "count_a_leads" not in values:
         raise MeasureError(f"{logs[0]} has no count_a_leads")

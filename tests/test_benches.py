@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import post_gated
-import post_main
+import main_run
 import post_resume
 import trim_search
 from measure import MeasureError
@@ -16,21 +16,26 @@ def write_columns(path, time, columns):
 
 
 def main_folder(tmp_path, count_a, count_b, freq=8e6, supply=12e-6, itd=20e-6):
-    lines = [f"itd = {itd}", "tone = 5000", "strobe = 215e-6", "vdd_v = 1.8"]
-    lines += [f"qa{11 - index} = {volts}" for index, volts in enumerate(bits_of(count_a))]
-    lines += [f"qb{11 - index} = {volts}" for index, volts in enumerate(bits_of(count_b))]
-    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
-    time, clock = square(freq, 14e-6, step=1e-9)
-    write_columns(tmp_path / "clk_reference.txt", time, [clock])
-    # supply steps up for the first half of the counted period only
-    time = np.linspace(0, 220e-6, 2201)
-    current = np.where(time < 115e-6, 2 * supply, 0.0)
-    write_columns(tmp_path / "supply.txt", time, [current, current])
+    for name, count in (("a_leads", count_a), ("b_leads", count_b)):
+        run = tmp_path / name
+        run.mkdir(parents=True)
+        lines = [f"itd = {itd}", "tone = 5000", "strobe = 215e-6", "vdd_v = 1.8"]
+        lines += [f"q{11 - index} = {volts}" for index, volts in enumerate(bits_of(count))]
+        (run / "run.log").write_text("\n".join(lines) + "\n")
+        # supply steps up for the first half of the counted period only
+        time = np.linspace(0, 220e-6, 2201)
+        current = np.where(time < 115e-6, 2 * supply, 0.0)
+        write_columns(run / "supply.txt", time, [current])
+    reference = tmp_path / "reference"
+    reference.mkdir()
+    (reference / "run.log").write_text("vdd_v = 1.8\n")
+    time, clock = square(freq, 8e-6, step=1e-9)
+    write_columns(reference / "clk_reference.txt", time, [clock])
     return tmp_path
 
 
 def test_main_figures_from_a_known_run(tmp_path):
-    found = post_main.figures(main_folder(tmp_path, 321, -318))
+    found = main_run.figures(main_folder(tmp_path, 321, -318))
     assert found["count_a_leads"] == 321
     assert found["count_b_leads"] == -318
     assert found["freq_mhz"] == pytest.approx(8.0, rel=1e-3)
@@ -39,19 +44,42 @@ def test_main_figures_from_a_known_run(tmp_path):
 
 
 def test_main_figures_scale_with_frequency(tmp_path):
-    found = post_main.figures(main_folder(tmp_path, 160, -160, freq=4e6))
+    found = main_run.figures(main_folder(tmp_path, 160, -160, freq=4e6))
     assert found["freq_mhz"] == pytest.approx(4.0, rel=1e-3)
     assert found["count_error"] == pytest.approx(0.0, abs=0.05)
 
 
 def test_main_rejects_a_negative_supply_and_missing_bits(tmp_path):
     with pytest.raises(MeasureError):
-        post_main.figures(main_folder(tmp_path, 320, -320, supply=-12e-6))
-    folder = main_folder(tmp_path, 320, -320)
-    text = (folder / "run.log").read_text().replace("qb0 =", "qbx =")
-    (folder / "run.log").write_text(text)
+        main_run.figures(main_folder(tmp_path / "negative", 320, -320, supply=-12e-6))
+    folder = main_folder(tmp_path / "missing", 320, -320)
+    text = (folder / "b_leads" / "run.log").read_text().replace("q0 =", "qx =")
+    (folder / "b_leads" / "run.log").write_text(text)
     with pytest.raises(MeasureError):
-        post_main.figures(folder)
+        main_run.figures(folder)
+
+
+@pytest.mark.parametrize("text, value", [("20u", 20e-6), ("5k", 5e3), ("1.5meg", 1.5e6), ("2e-5", 2e-5),
+                                         ("3m", 3e-3), ("7", 7.0)])
+def test_spice_number(text, value):
+    assert main_run.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u20", "20q", "2..0"])
+def test_spice_number_rejects_garbage(text):
+    with pytest.raises(MeasureError):
+        main_run.spice_number(text)
+
+
+def test_deck_sets_parameters_and_root(tmp_path):
+    template = tmp_path / "t.sp"
+    template.write_text("title\n.include $ROOT/cells/x.spice\n.param itd=20u tone=5k order=1\n")
+    text = main_run.deck(template, "h.spice", "n.spice", "k.spice", {"itd": 3e-05, "order": -1})
+    assert text.splitlines()[0] == "title"
+    assert ".param itd=3e-05 tone=5k order=-1" in text
+    assert str(main_run.ROOT) + "/cells/x.spice" in text
+    with pytest.raises(MeasureError):
+        main_run.deck(template, "h", "n", "k", {"code": 3})
 
 
 def test_gated_counts_edges_inside_the_gates(tmp_path):

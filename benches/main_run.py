@@ -1,0 +1,119 @@
+"""Main function: both channel orders and the gate-open reference, as three ngspice runs in parallel.
+
+Each channel order needs its own ngspice process, because Icarus runs once in a process, and
+the three runs side by side take a third of the time of one deck holding every copy.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from measure import (MeasureError, average, count_error, decode_count, frequency, print_figures,
+                     read_values, read_wrdata)
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+REFERENCE_START = 2e-6
+REFERENCE_PERIODS = 20
+RUNS = {"a_leads": ("main_order.sp", 1), "b_leads": ("main_order.sp", -1), "reference": ("main_reference.sp", 0)}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (20u, 5k, 1.5meg)."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)\s*", text)
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    value, suffix = float(match.group(1)), match.group(2).lower()
+    for name in sorted(SUFFIXES, key=len, reverse=True):
+        if suffix.startswith(name):
+            return value * SUFFIXES[name]
+    if suffix:
+        raise MeasureError(f"unknown scale in {text!r}")
+    return value
+
+
+def deck(template, header, netlist, kit_cells, parameters):
+    """The template's body behind the corner's header, the cells and the kit's standard cells."""
+    lines = template.read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    for name, value in parameters.items():
+        body, count = re.subn(rf"(\.param\b[^\n]*\b{name}=)\S+", rf"\g<1>{value:g}", body, count=1)
+        if count != 1:
+            raise MeasureError(f"{template.name} has no .param {name}")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {kit_cells}", body, ""])
+
+
+def simulate(folder, header, netlist, kit_cells, itd, tone):
+    processes = {}
+    for name, (template, order) in RUNS.items():
+        run = folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        parameters = {"itd": itd, "tone": tone, "order": order} if order else {}
+        (run / "run.sp").write_text(deck(ROOT / "benches" / template, header, netlist, kit_cells, parameters))
+        log = open(run / "run.log", "w")
+        processes[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
+                                            stderr=subprocess.STDOUT), log)
+    failed = []
+    for name, (process, log) in processes.items():
+        code = process.wait(timeout=3600)
+        log.close()
+        text = (folder / name / "run.log").read_text()
+        if code != 0 or re.search(r"^\s*Error|fatal error|doAnalyses", text, re.IGNORECASE | re.MULTILINE):
+            failed.append(name)
+    if failed:
+        raise MeasureError("ngspice failed in " + ", ".join(str(folder / name / "run.log") for name in failed))
+
+
+def count_of(folder):
+    values = read_values(folder / "run.log")
+    needed = ["itd", "tone", "strobe", "vdd_v"] + [f"q{bit}" for bit in range(12)]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise MeasureError(f"{folder / 'run.log'} lacks " + " ".join(missing))
+    count = decode_count([values[f"q{bit}"] for bit in range(11, -1, -1)], values["vdd_v"])
+    return count, values
+
+
+def figures(folder):
+    folder = pathlib.Path(folder)
+    count_a, values = count_of(folder / "a_leads")
+    count_b, _ = count_of(folder / "b_leads")
+
+    reference = read_values(folder / "reference" / "run.log")
+    if "vdd_v" not in reference:
+        raise MeasureError("the reference run.log lacks vdd_v")
+    clock = read_wrdata(folder / "reference" / "clk_reference.txt", ["clk"])["clk"]
+    settled = frequency(*clock, reference["vdd_v"] / 2, REFERENCE_START, REFERENCE_PERIODS)
+
+    # The ammeter reads current into the A-leads copy, iref included, over the counted period.
+    time, current = read_wrdata(folder / "a_leads" / "supply.txt", ["supply"])["supply"]
+    supply = average(time, current, values["strobe"] - 1 / values["tone"], values["strobe"])
+    if supply <= 0:
+        raise MeasureError(f"supply current {supply:g} A has the wrong sign")
+    return {
+        "count_a_leads": count_a,
+        "count_b_leads": count_b,
+        "freq_mhz": settled / 1e6,
+        "count_error": count_error(count_a, count_b, settled, values["itd"]),
+        "supply_ua": supply * 1e6,
+    }
+
+
+def main():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        kit_cells = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        itd = spice_number(os.environ.get("SIGNOFF_ITD", "20u"))
+        tone = spice_number(os.environ.get("SIGNOFF_TONE", "5k"))
+        simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], kit_cells, itd, tone)
+        print_figures(figures(folder))
+    except (KeyError, MeasureError, OSError, subprocess.SubprocessError) as error:
+        print(f"main_run: {error!r}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
