@@ -63,7 +63,7 @@ vmark_itd mark_itd 0 {itd}
 vmark_tone mark_tone 0 {tone}
 vmark_strobe mark_strobe 0 {second_strobe}
 
-.tran 20n {stop}
+.tran 5n {stop}
 
 .control
 set num_threads=1

@@ -26,21 +26,23 @@ Findings of the first review
        the code-12 current. ``sizing/size.py`` checks the code-12 frequency of each process
        corner at 1.8 V and 27 C against 6.08 to 10.0 MHz with a step to spare.
      - frequency row (trim testbench), ``make tables``
-     - Met on the schematic at all three corners: FREQ_FIGURES.
+     - Met on the schematic at all three corners: 7.94, 8.06 and 7.95 MHz at codes 11, 16 and 8 (typical, slow_cold, fast_hot, signoff run of 2026-12-20).
    * - DR2
      - Frequency drifts past 20 percent across supply and temperature at a fixed current.
      - high
      - Three quarters of the ring reference is (vdd - Vgs) / R from a res_high_po_0p35 and an
        NMOS diode at the starving size, ahead of the trim array.
      - drift row (drift testbench)
-     - The first cut missed at typical (DRIFT_FIRST). With the share, met at all three corners
-       (DRIFT_NOW).
+     - The first cut missed at typical (21.8 percent at 1.98 V and 85 C). With the share, met at all three corners
+       (worst 15.4 percent, fast_hot at 1.98 V and 85 C, signoff run of 2026-12-20).
    * - DR3
      - d_cosim would count each slow clk edge twice through an unknown state.
      - high
      - Every bridge into the counter switches at vdd/2 with equal 100 ps rise and fall delays.
      - main_typical row, ``make typ ITD=20u F=5k``
-     - MAIN_STATUS
+     - main_typical met on the schematic: 0.08 counts, 314 and -314 counts (``make typ`` run).
+       ``make typ`` should print 320 and prints 314, because the ring settles at 7.85 MHz at code
+       12 under the main testbench's step limit. Listed as pending.
    * - DR4
      - Direction and level flops race their own data, and the first clk edge can beat the
        direction.
@@ -61,7 +63,7 @@ Findings of the first review
      - high
      - The buffer's first stage is a Schmitt trigger starved from vbn and vbp.
      - resume testbench, ``hold_ua`` at each of the ten held phases
-     - HOLD_FIGURES
+     - Buffer supply at most 0.086 uA in hold, worst of the ten phases, fast_hot (signoff run of 2026-12-20), against 1 uA in the plan's budget.
    * - DR7
      - A held node leaks back across the buffer threshold at fast and hot.
      - high
@@ -69,7 +71,10 @@ Findings of the first review
        stages 1 to 6 and a keeper at the buffer input.
      - main_corners at fast_hot, and the main testbench once at fast_hot with 80 us holds at
        phases just past both tap crossings
-     - FASTHOT_STATUS
+     - main_corners met at fast_hot with its 80 us holds: 1.73 counts (``signoff sim`` of the
+       main testbench, schematic), with the held phases wherever the tones leave them. The 5 ms
+       hold at fast_hot made no clk edge (ring_hold block testbench). The main run with its holds
+       steered just past both tap crossings was not made.
    * - DR8
      - The ring can start from the point where every stage sits at its trip voltage.
      - high
@@ -84,13 +89,14 @@ Findings of the first review
      - Searches run in one ngspice session for codes 0 and 31 and one for the predicted code and
        its neighbour. The main testbench is the long pole.
      - CI wall time
-     - CI_STATUS
+     - A whole ``signoff run`` took 17.7 minutes on 8 cores (2026-12-20), the main testbench
+       being three parallel runs of about 8 to 12 minutes each corner.
    * - DR10
      - Standby misses its main currents (iref, an ideal source, the counter's leakage).
      - medium
      - The testbench switches iref off with en, and the bias pulls its nodes to their off rails.
      - standby row (stretch)
-     - STANDBY_STATUS
+     - Met on the schematic: 146 nA at fast_hot and 85 C (signoff run of 2026-12-20). The counter is not in the testbench as transistors yet, so its leakage is missing from the figure.
    * - DR11
      - Range statement wrong: at 5 kHz a window cannot exceed 100 us.
      - low

@@ -15,20 +15,23 @@ for 2 us, which is what a power-on reset generator does too.
 Second counter instance had no ports
 ------------------------------------
 
-With one d_cosim instance for each channel order, the second printed "This VVP simulation has
-already run and can not be reused" and got no ports, because Icarus runs once in an ngspice
-process. The main testbench now drives ``benches/counter_pair.sv``, which holds both counters
-behind one input and one output vector.
+With one d_cosim instance for each channel order in one deck, the second printed "This VVP
+simulation has already run and can not be reused" and got no ports, because Icarus runs once in
+an ngspice process. Each channel order now runs in its own ngspice process, started side by side
+by ``benches/main_run.py``.
 
 Main testbench ran past 20 minutes
 ----------------------------------
 
-The first main run had about 1,560 transistors: every bias unit was its own instance (234
-devices a bias) and the window glue had 16 delay gates. The kit's devices cost about 6 us each
-per Newton iteration, so 20 us of simulated time took 10 minutes. The bias groups are now written
-with ``m`` (73 devices), the glue has six delay gates, the start-up window is 5 us instead of
-20 us, and the gate-open reference copy runs for 6.5 us only. The skew testbench carries the
-comparators, the bias and their loads but no ring.
+The first main deck held both channel orders and the gate-open reference, about 1,560
+transistors, and did not finish in 20 minutes. Three causes were found. Every bias unit was its
+own instance (234 devices a bias), and the window glue had 16 delay gates. With XSPICE devices
+present ngspice lowers trtol from 7 to 1. And the ring converges slowly, about 16 Newton
+iterations a timepoint at a 20 ns step limit, at about 8 ms an iteration for the whole deck. The
+bias groups are now written with ``m`` (73 devices), the glue has six delay gates, the main run
+sets ``xtrtol`` back to 7, and the two channel orders and the reference run as three processes
+in parallel. The main testbench at typical then took 11.5 minutes of wall time (23 minutes of
+CPU). The skew testbench carries the comparators, the bias and their loads but no ring.
 
 Measures with ``param=`` read "failed"
 --------------------------------------
@@ -47,13 +50,24 @@ held back and counted in the next window, with the other direction. The latch wa
 held tap is kept from drifting by the ring's keepers instead, and the counter's own case with
 stray edges while idle is a listed miss.
 
-Ring frequency drifted 22.7 percent at a fixed current
+Ring frequency drifted past 20 percent at a fixed current
+---------------------------------------------------------
+
+With the first-cut bias, which feeds the ring a current fixed by iref, the drift testbench read
+12.1, 10.4, 9.8 and 21.8 percent at (1.62 V, -20 C), (1.98 V, -20 C), (1.62 V, 85 C) and
+(1.98 V, 85 C) at typical (``signoff sim signoff/itd.toml drift --corner typical``, schematic),
+against 20 percent. Each node swings by about 2 vdd - Vtn - Vtp a period, so the frequency at a
+fixed current falls as vdd rises. The bias now makes three quarters of the ring reference from
+(vdd - Vgs) / R through a 740 um res_high_po_0p35 and an NMOS diode at the starving size, ahead
+of the trim array. The same testbench then read 0.3, 0.2, 2.2 and 12.6 percent at typical.
+
+Count judged against a reference on another step limit
 ------------------------------------------------------
 
-With I_ring fixed at 1.5 uA the ring ran 22.7 percent slow at 1.98 V and 85 C (ring_drift block
-testbench, typical), because each node swings by about 2 vdd - Vtn - Vtp a period. The bias now
-makes three quarters of the ring reference from (vdd - Vgs) / R through a 740 um
-res_high_po_0p35, ahead of the trim array.
+After the main testbench was split into three runs, the reference ran with a 2 ns step limit
+and the channel orders with 20 ns. The ring's simulated frequency depends on the step limit by
+about one percent, so typical read 318 counts against an expected 321.5 (3.5 counts of error in
+a signoff run). All three runs now share a 5 ns limit.
 
 Standby current of 2.3 uA at slow process and 85 C
 --------------------------------------------------
@@ -65,3 +79,11 @@ high-Vt PMOS falls in a bin whose parameters fail ngspice's model check at ss (P
 which signoff's start-up file leaves unchecked, so the figure is a model artefact rather than a
 leakage we can trust. The glue now uses ``sky130_fd_sc_hd__dlygate4sd2_1``, which reads 8 pA in
 the same test.
+
+Trim search trimmed at the row's temperature
+--------------------------------------------
+
+The first drift runs found a different best code at every temperature (11 at -20 C, 17 at
+85 C), so each point was compared with a trim made at its own temperature. ngspice's ``reset``
+reloads the header's ``.temp`` and undid the ``option temp`` set before it. The search now sets
+the temperature after ``reset``, and all four points of a corner share one code.
