@@ -1,7 +1,8 @@
 """Main function: both channel orders and the gate-open reference, as three ngspice runs in parallel.
 
-Each channel order needs its own ngspice process, because Icarus runs once in a process, and
-the three runs side by side take a third of the time of one deck holding every copy.
+Each channel order needs its own ngspice process, because Icarus runs once in a process. Side
+by side the three runs finish in 8 to 12 minutes a corner, where one deck holding every copy had
+not finished after 20.
 """
 
 import os
