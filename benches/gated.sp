@@ -34,7 +34,7 @@ xring gate en vbn vbp tap vdd 0 itd_ring
 xbuf tap en vbn vbp clk vdd 0 itd_buf
 * the counter's first flop loads clk
 xload clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
-.tran 10n 58u
+.tran 1n 58u 0 50n
 
 .control
 set num_threads=1

@@ -63,13 +63,10 @@ vmark_itd mark_itd 0 {itd}
 vmark_tone mark_tone 0 {tone}
 vmark_strobe mark_strobe 0 {second_strobe}
 
-.tran 5n {stop}
+.tran 1n {stop} 0 50n
 
 .control
 set num_threads=1
-* ngspice tightens trtol from 7 to 1 when XSPICE devices are present, which made this run
-* too slow for CI. The analog-only testbenches run at 7, so this keeps them alike.
-set xtrtol=7
 save i(vsup) v(vdd) v(mark_itd) v(mark_tone) v(mark_strobe) q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 run
 let last = length(time) - 1

@@ -20,10 +20,7 @@ xring en en vbn vbp tap vdd 0 itd_ring
 xbuf tap en vbn vbp clk vdd 0 itd_buf
 xload clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__inv_1
 
-* The same 5 ns step limit as the channel-order runs, because the count is judged against this
-* run and the ring's simulated frequency moved by about one percent between a 1 ns and a 20 ns
-* limit.
-.tran 5n 8u
+.tran 1n 8u 0 50n
 
 .control
 set num_threads=1

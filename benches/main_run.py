@@ -1,7 +1,7 @@
 """Main function: both channel orders and the gate-open reference, as three ngspice runs in parallel.
 
 Each channel order needs its own ngspice process, because Icarus runs once in a process. Side
-by side the three runs finish in 8 to 12 minutes a corner, where one deck holding every copy had
+by side the three runs finish in 10 to 12 minutes a corner, where one deck holding every copy had
 not finished after 20.
 """
 
@@ -18,6 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_START = 2e-6
 REFERENCE_PERIODS = 20
 RUNS = {"a_leads": ("main_order.sp", 1), "b_leads": ("main_order.sp", -1), "reference": ("main_reference.sp", 0)}
+PROBES = ("v(xfront.tap)", "v(xfront.gate)", "v(clk)")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -35,24 +36,36 @@ def spice_number(text):
     return value
 
 
-def deck(template, header, netlist, kit_cells, parameters):
-    """The template's body behind the corner's header, the cells and the kit's standard cells."""
+def deck(template, header, netlist, kit_cells, parameters, probes=()):
+    """The template's body behind the corner's header, the cells and the kit's standard cells.
+
+    Probes are extra vectors saved and written to probe.txt, for runs that look inside the
+    front end; the sign-off runs have none.
+    """
     lines = template.read_text().splitlines()
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     for name, value in parameters.items():
         body, count = re.subn(rf"(\.param\b[^\n]*\b{name}=)\S+", rf"\g<1>{value:g}", body, count=1)
         if count != 1:
             raise MeasureError(f"{template.name} has no .param {name}")
+    if probes:
+        vectors = " ".join(probes)
+        body, saves = re.subn(r"^run$", f"save {vectors}\nrun", body, count=1, flags=re.MULTILINE)
+        body, writes = re.subn(r"^\.endc$", f"wrdata probe.txt {vectors}\n.endc", body, count=1,
+                               flags=re.MULTILINE)
+        if saves != 1 or writes != 1:
+            raise MeasureError(f"{template.name} has no run line or no .endc for the probes")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {kit_cells}", body, ""])
 
 
-def simulate(folder, header, netlist, kit_cells, itd, tone):
+def simulate(folder, header, netlist, kit_cells, itd, tone, probes=()):
     processes = {}
     for name, (template, order) in RUNS.items():
         run = folder / name
         run.mkdir(parents=True, exist_ok=True)
         parameters = {"itd": itd, "tone": tone, "order": order} if order else {}
-        (run / "run.sp").write_text(deck(ROOT / "benches" / template, header, netlist, kit_cells, parameters))
+        (run / "run.sp").write_text(deck(ROOT / "benches" / template, header, netlist, kit_cells, parameters,
+                                         probes if order else ()))
         log = open(run / "run.log", "w")
         processes[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
                                             stderr=subprocess.STDOUT), log)
@@ -108,7 +121,9 @@ def main():
         kit_cells = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         itd = spice_number(os.environ.get("SIGNOFF_ITD", "20u"))
         tone = spice_number(os.environ.get("SIGNOFF_TONE", "5k"))
-        simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], kit_cells, itd, tone)
+        # --at probe=1 writes the ring tap, its gate and clk of both channel orders to probe.txt
+        probes = PROBES if os.environ.get("SIGNOFF_PROBE", "0") not in ("0", "") else ()
+        simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], kit_cells, itd, tone, probes)
         print_figures(figures(folder))
     except (KeyError, MeasureError, OSError, subprocess.SubprocessError) as error:
         print(f"main_run: {error!r}", file=sys.stderr)

@@ -24,7 +24,7 @@ xload_a cmp_a 0 0 vdd vdd cmp_a_load sky130_fd_sc_hd__inv_1
 xload_b cmp_b 0 0 vdd vdd cmp_b_load sky130_fd_sc_hd__inv_1
 xload_clk clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
 
-.tran 20n 30u
+.tran 1n 30u 0 50n
 
 .control
 set num_threads=1

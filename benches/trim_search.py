@@ -74,7 +74,7 @@ def session(folder, name, runs, header, netlist, kit_cells):
     for label, code, supply, temp in runs:
         # reset reloads the header's .temp, so the temperature is set after it
         lines += [f"alterparam code={code}", f"alterparam supply={supply}", "reset", f"option temp={temp}",
-                  f"tran 1n {STOP}", f"wrdata {label}.txt v(clk)", "destroy all"]
+                  f"tran 1n {STOP} 0 50n", f"wrdata {label}.txt v(clk)", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")

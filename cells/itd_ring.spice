@@ -27,9 +27,9 @@ XNI1 n1 out ng1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.12
 XNG1 ng1 gate ns1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS1 ns1 vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MOS capacitors to both rails keep the node capacitance near flat over the swing.
-* W=0.95 puts the code-12 frequency near 8.00 MHz at typical.
-XCN1 vss n1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-XCP1 vdd n1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+* W=0.965 centres code 12 on 8.00 MHz at typical (7.996 MHz, main reference deck).
+XCN1 vss n1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
+XCP1 vdd n1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
 * Keeper, powered only while the gate is low. The sense inverter rounds a held node
 * to the nearer rail at about mid-supply, then the feedback inverter, starved to
 * about 150 nA (W=0.42 L=4 and L=8 off vbp and vbn), holds it against leakage.
@@ -59,8 +59,8 @@ XPI2 n2 n1 pg2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 XNI2 n2 n1 ng2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNG2 ng2 gate ns2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS2 ns2 vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCN2 vss n2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-XCP2 vdd n2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XCN2 vss n2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
+XCP2 vdd n2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
 XKPG2 kvp2 gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP12 kb2 n2 kvp2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKN12 kb2 n2 kvn2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,8 +82,8 @@ XPI3 n3 n2 pg3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 XNI3 n3 n2 ng3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNG3 ng3 gate ns3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS3 ns3 vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCN3 vss n3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-XCP3 vdd n3 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XCN3 vss n3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
+XCP3 vdd n3 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
 XKPG3 kvp3 gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP13 kb3 n3 kvp3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKN13 kb3 n3 kvn3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,8 +105,8 @@ XPI4 n4 n3 pg4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 XNI4 n4 n3 ng4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNG4 ng4 gate ns4 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS4 ns4 vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCN4 vss n4 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-XCP4 vdd n4 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XCN4 vss n4 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
+XCP4 vdd n4 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
 XKPG4 kvp4 gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP14 kb4 n4 kvp4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKN14 kb4 n4 kvn4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -128,8 +128,8 @@ XPI5 n5 n4 pg5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 XNI5 n5 n4 ng5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNG5 ng5 gate ns5 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS5 ns5 vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCN5 vss n5 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-XCP5 vdd n5 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XCN5 vss n5 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
+XCP5 vdd n5 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
 XKPG5 kvp5 gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP15 kb5 n5 kvp5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKN15 kb5 n5 kvn5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -151,8 +151,8 @@ XPI6 n6 n5 pg6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 XNI6 n6 n5 ng6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNG6 ng6 gate ns6 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS6 ns6 vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCN6 vss n6 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-XCP6 vdd n6 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XCN6 vss n6 vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
+XCP6 vdd n6 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
 XKPG6 kvp6 gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKP16 kb6 n6 kvp6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKN16 kb6 n6 kvn6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -174,8 +174,8 @@ XPI7 out n6 pg7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.12
 XNI7 out n6 ng7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNG7 ng7 gate ns7 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS7 ns7 vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCN7 vss out vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-XCP7 vdd out vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.95 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XCN7 vss out vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
+XCP7 vdd out vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.965 nf=1 ad=0.2799 as=0.2799 pd=2.51 ps=2.51
 * wire estimate
 Cw7 out vss 1.5f
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan. Each finding below came with a failing case. The table gives the fix that the first cut
 carries and the testbench or run that covers it. "Schematic" figures are ngspice runs of the
-hand-written cells with estimated wire loads. Nothing is drawn or extracted yet.
+hand-written cells with estimated wire loads. Nothing is drawn or extracted yet. Figures dated
+2026-12-21 come from testbenches on the transient settings of ``doc/convergence.rst``.
 
 Findings of the first review
 ----------------------------
@@ -26,23 +27,25 @@ Findings of the first review
        the code-12 current. ``sizing/size.py`` checks the code-12 frequency of each process
        corner at 1.8 V and 27 C against 6.08 to 10.0 MHz with a step to spare.
      - frequency row (trim testbench), ``make tables``
-     - Met on the schematic at all three corners: 7.94, 8.06 and 7.95 MHz at codes 11, 16 and 8 (typical, slow_cold, fast_hot, signoff run of 2026-12-20).
+     - Met on the schematic at all three corners: 8.00, 7.97 and 8.02 MHz at codes 12, 16 and 9
+       (typical, slow_cold, fast_hot, ``signoff sim`` of the trim testbench, 2026-12-21).
    * - DR2
      - Frequency drifts past 20 percent across supply and temperature at a fixed current.
      - high
      - Three quarters of the ring reference is (vdd - Vgs) / R from a res_high_po_0p35 and an
        NMOS diode at the starving size, ahead of the trim array.
      - drift row (drift testbench)
-     - The first cut missed at typical (21.8 percent at 1.98 V and 85 C). With the share, met at all three corners
-       (worst 15.4 percent, fast_hot at 1.98 V and 85 C, signoff run of 2026-12-20).
+     - The first cut missed at typical (21.8 percent at 1.98 V and 85 C). With the share, met at
+       all three corners (worst 15.4 percent, fast_hot at 1.98 V and 85 C, ``signoff sim`` of the
+       drift testbench, 2026-12-21).
    * - DR3
      - d_cosim would count each slow clk edge twice through an unknown state.
      - high
      - Every bridge into the counter switches at vdd/2 with equal 100 ps rise and fall delays.
      - main_typical row, ``make typ ITD=20u F=5k``
-     - main_typical met on the schematic: 0.08 counts, 314 and -314 counts (``make typ`` run).
-       ``make typ`` should print 320 and prints 314, because the ring settles at 7.85 MHz at code
-       12 under the main testbench's step limit. Listed as pending.
+     - Met on the schematic: ``make typ ITD=20u F=5k`` prints 320 (320 and -320 against 319.85
+       from the settled 7.996 MHz, 0.15 counts, 2026-12-21). The first cut printed 314 because
+       its main testbench integrated the ring on a 5 ns step limit (DR12).
    * - DR4
      - Direction and level flops race their own data, and the first clk edge can beat the
        direction.
@@ -63,18 +66,22 @@ Findings of the first review
      - high
      - The buffer's first stage is a Schmitt trigger starved from vbn and vbp.
      - resume testbench, ``hold_ua`` at each of the ten held phases
-     - Buffer supply at most 0.086 uA in hold, worst of the ten phases, fast_hot (signoff run of 2026-12-20), against 1 uA in the plan's budget.
+     - Buffer supply at most 0.086 uA in hold, worst of the ten phases, fast_hot (``signoff sim``
+       of the resume testbench, 2026-12-21), against 1 uA in the plan's budget.
    * - DR7
      - A held node leaks back across the buffer threshold at fast and hot.
      - high
      - Held-node leakage 21 pA at most (ring_hold block testbench, fast_hot), a weak keeper on
        stages 1 to 6 and a keeper at the buffer input.
      - main_corners at fast_hot, and the main testbench once at fast_hot with 80 us holds at
-       phases just past both tap crossings
-     - main_corners met at fast_hot with its 80 us holds: 1.73 counts (``signoff sim`` of the
-       main testbench, schematic), with the held phases wherever the tones leave them. The 5 ms
-       hold at fast_hot made no clk edge (ring_hold block testbench). The main run with its holds
-       steered just past both tap crossings was not made.
+       phases just past both tap crossings (``benches/main_hold.py``)
+     - Met on the schematic. ``python3 benches/main_hold.py`` (2026-12-21, fast_hot) shortened the
+       ITD to 19.9058 us and 19.9743 us, so the counted period's first window closed 2.0 ns after
+       the tap crossed mid-supply rising, and 2.0 ns after it crossed falling. In both runs the
+       buffer's keeper took the tap back to the side its Schmitt trigger still held (0.62 V
+       100 ns after the close and 0.00 V after the 80 us hold, and 1.67 V then 1.98 V), no clk
+       edge came during the hold, and the counts were 286 and -286 (count error 0.31) and 287
+       and -287 (0.29).
    * - DR8
      - The ring can start from the point where every stage sits at its trip voltage.
      - high
@@ -96,7 +103,9 @@ Findings of the first review
      - medium
      - The testbench switches iref off with en, and the bias pulls its nodes to their off rails.
      - standby row (stretch)
-     - Met on the schematic: 146 nA at fast_hot and 85 C (signoff run of 2026-12-20). The counter is not in the testbench as transistors yet, so its leakage is missing from the figure.
+     - Met on the schematic: 146 nA at fast_hot and 85 C (``signoff sim`` of the standby
+       testbench, 2026-12-21). The counter is not in the testbench as transistors yet, so its
+       leakage is missing from the figure.
    * - DR11
      - Range statement wrong: at 5 kHz a window cannot exceed 100 us.
      - low
@@ -146,3 +155,77 @@ four more cases. Each held for the plan as written.
      - A saturated accumulator raises ``halt``, which closes the ring's gate and lets a waiting
        strobe through, with overflow set.
      - review_cases row, "strobe in a stuck window": passes.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was read again as a design review reads it: netlists, testbenches, the pending
+list and the waveforms of a whole sign-off run, with reruns of the decks at other transient
+settings. Each finding came with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 28 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR12
+     - The ring testbenches integrate too coarsely. The gated deck at slow_cold missed its row by
+       9 counts on a 10 ns limit, and the main deck's 5 ns limit put code 12 at 7.85 MHz.
+     - critical
+     - One set of transient settings for every deck that holds the ring, ``reltol=1e-4
+       trtol=1`` with a 50 ns step cap, chosen from a convergence run. The step grows through
+       the holds, so the main testbench stays inside the CI budget. The ring's MOS capacitors
+       went from W=0.95 to W=0.965 to put code 12 back on 8.00 MHz.
+     - ``doc/convergence.rst``; gated_count and the main rows at every corner
+     - Fixed on the schematic. The gated count reads 0.14, 0.76 and 0.34 counts at typical,
+       slow_cold and fast_hot (``signoff sim`` of the gated testbench, 2026-12-21), and the
+       main count error 0.15, 0.28 and 0.34 counts.
+   * - DR13
+     - The main testbench miscounts for a negative ITD, because its strobes are placed from the
+       ITD's sign and size.
+     - high
+     - Strobes to be placed from the tone period, with a pytest of the placement at both signs.
+     - ``make typ`` at both signs
+     - Open, listed in ``signoff/pending``.
+   * - DR14
+     - ``idle`` rises a few ns after the gate falls, while the buffer's last clk edge comes 23 to
+       34 ns after the tap crossing, so a strobe near a window's end can copy a changing count.
+     - high
+     - ``idle`` to rise after the last possible clk edge at the slowest corner, and the counter
+       to ignore clk while idle.
+     - short deck at slow_cold ordering the three events; review_cases row
+     - Open, listed in ``signoff/pending`` (review_strobe_race and the review_cases miss).
+   * - DR15
+     - Enable dropped inside a window leaves a ring node between the rails and its keeper's
+       sense inverter conducting.
+     - high
+     - Sense inverters powered only while en is high, and every ring node pulled to a rail with
+       en low.
+     - standby deck dropping en inside a window
+     - Open, listed in ``signoff/pending``.
+   * - DR16
+     - The trim units match worse than the cell says, and groups written with ``m`` share one
+       mismatch draw.
+     - medium
+     - Larger units written one by one, checked by a fixed-seed mismatch run of the trim law.
+     - ``make mc``; LVS of the drawn bias
+     - Open, listed in ``signoff/pending``.
+   * - DR17
+     - The iref pin leaves about 0.3 V of compliance at slow_cold.
+     - medium
+     - A wide-swing input to the cascode mirror, with the pin voltage at each corner in the port
+       table.
+     - bias block deck at slow_cold
+     - Open, listed in ``signoff/pending``.
+   * - DR18
+     - The counter cannot be timed by the flow: a latch, and a self-timed strobe pulse that
+       clears the count asynchronously.
+     - high
+     - Flops only, each on one declared clock, reset only from rst_n.
+     - the flow's setup and hold slack; logic bench; review_cases
+     - Open until the flow is built (its rows are in ``signoff/pending``).

@@ -87,3 +87,24 @@ The first drift runs found a different best code at every temperature (11 at -20
 85 C), so each point was compared with a trim made at its own temperature. ngspice's ``reset``
 reloads the header's ``.temp`` and undid the ``option temp`` set before it. The search now sets
 the temperature after ``reset``, and all four points of a corner share one code.
+
+Ring testbenches integrated too coarsely
+----------------------------------------
+
+The first cut's ring decks ran with fixed step limits of 5 to 20 ns and default tolerances. On a
+ring that limit is far too coarse. Steps were rejected and retried, the gated deck needed 16
+Newton iterations a point, and the same deck rerun at slow_cold on 2026-12-21, before the ring's
+capacitors moved, saw periods from 121 to 274 ns cycle to cycle. The gated count missed by 9.3
+counts at slow_cold (signoff run of 2026-12-20), and the main deck put code 12 at 7.85 MHz, so
+``make typ`` printed 314. Both were artefacts of the integrator. Every
+deck that holds the ring now runs with ``reltol=1e-4 trtol=1`` and a 50 ns step cap, chosen
+from the convergence run in ``doc/convergence.rst``. On those settings the gated count reads
+0.76 counts at slow_cold and code 12 sits on 8.00 MHz after its capacitors were moved.
+
+Gear integration looked converged at the slow corner only
+---------------------------------------------------------
+
+With ``method=gear`` and ``reltol=1e-4`` the gated deck at slow_cold came within 0.034 percent of
+a 0.2 ns run, but the same setting read 0.5 percent slow at typical (``doc/convergence.rst``).
+We did not look for the cause. Settings are therefore judged at two corners, and trapezoidal
+integration with ``trtol=1`` was kept.
