@@ -122,7 +122,7 @@ def main():
         itd = spice_number(os.environ.get("SIGNOFF_ITD", "20u"))
         tone = spice_number(os.environ.get("SIGNOFF_TONE", "5k"))
         # --at probe=1 writes the ring tap, its gate and clk of both channel orders to probe.txt
-        probes = PROBES if os.environ.get("SIGNOFF_PROBE", "0") not in ("0", "") else ()
+        probes = PROBES if spice_number(os.environ.get("SIGNOFF_PROBE", "0")) else ()
         simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], kit_cells, itd, tone, probes)
         print_figures(figures(folder))
     except (KeyError, MeasureError, OSError, subprocess.SubprocessError) as error:
