@@ -96,8 +96,9 @@ Findings of the first review
      - Searches run in one ngspice session for codes 0 and 31 and one for the predicted code and
        its neighbour. The main testbench is the long pole.
      - CI wall time
-     - A whole ``signoff run`` took 17.7 minutes on 8 cores (2026-12-20), the main testbench
-       being three parallel runs of about 8 to 12 minutes each corner.
+     - ``.ci/run`` on a clean clone took 18.1 minutes on 8 cores on the converged transient
+       settings (2026-12-21), the main testbench being three parallel runs of 10 to 12 minutes a
+       corner. CI prints its CPU time in core-minutes at the end.
    * - DR10
      - Standby misses its main currents (iref, an ideal source, the counter's leakage).
      - medium
