@@ -4,8 +4,12 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 ITD ?= 20u
 F ?= 5k
+# KLayout's Python draws the layout plots
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := itd_buf itd_idle itd_ring itd_bias
+GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all rtl tables typ test clean
+.PHONY: all rtl tables typ corners mc layout test clean
 
 all: rtl
 
@@ -20,12 +24,31 @@ tables:
 	$(PYTHON) sizing/size.py --tables build/tables
 
 # Count of one tone period with channel A leading, from the main testbench at the typical corner.
+# The count is printed whatever the row's verdict, which belongs to signoff run. Only a run that
+# printed no count fails here.
 typ: rtl
-	signoff sim signoff/itd.toml main --corner typical --at itd=$(ITD) --at tone=$(F) --out build/typ > build/typ.log 2>&1 \
-		|| { cat build/typ.log; exit 1; }
-	$(PYTHON) benches/typ_count.py build/typ
+	-signoff sim signoff/itd.toml main --corner typical --at itd=$(ITD) --at tone=$(F) --out build/typ > build/typ.log 2>&1
+	$(PYTHON) benches/typ_count.py build/typ || { cat build/typ.log; exit 1; }
 
-test: rtl
+# block testbenches at the three corners and the crossings, recorded in doc/corners.rst
+corners:
+	$(PYTHON) benches/corners.py
+
+# trim law under mismatch, 30 fixed-seed samples at typical, and the bias testbench at three corners
+mc:
+	signoff run benches/mc.toml -j 2 --out build/mc
+
+# drawn blocks: gdstk, then Magic DRC, netgen LVS and extraction through signoff
+layout: $(GDS) $(DRAWN:%=doc/layout_%.png)
+	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs,pex; done
+
+build/gds/%.gds: layout/%.py layout/sky130.py
+	$(PYTHON) $<
+
+doc/layout_%.png: build/gds/%.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+test: rtl $(GDS)
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
 

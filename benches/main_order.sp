@@ -1,17 +1,15 @@
-main, one channel order: two tones 20 us apart from 10 kOhm sources, order 1 with A leading
+main, one channel order: two tones 20 us apart from 10 kOhm sources, A leading
 .include $ROOT/cells/itd_frontend.spice
 
-.param itd=20u tone=5k code=12 order=1
+.param itd=20u tone=5k code=12
 .param trim_0={vdd*(code%2)} trim_1={vdd*(floor(code/2)%2)} trim_2={vdd*(floor(code/4)%2)}
 + trim_3={vdd*(floor(code/8)%2)} trim_4={vdd*(floor(code/16)%2)}
-* The lagging tone's rising crossing falls at 5 us, so the run opens inside a short start-up
-* window that the first strobe clears. The counted period holds the falling and the rising
-* windows after it.
-.param early_rise={5u-itd}
-.param phase_early={-360*tone*early_rise} phase_late={-360*tone*(early_rise+itd)}
-.param phase_a={order > 0 ? phase_early : phase_late} phase_b={order > 0 ? phase_late : phase_early}
-.param first_strobe={early_rise+itd+10u} second_strobe={early_rise+1/tone+itd+10u}
-.param stop={second_strobe+2u}
+* Crossing and strobe times come from main_run.placement(itd, tone, order), which writes them
+* over these values (20 us, 5 kHz, A leading). The run opens inside a start-up window that ends
+* at 5 us and that the first strobe clears. The counted period holds the falling and the rising
+* windows after it, and the strobes sit in the gaps between windows whatever the ITD's sign.
+.param rise_a=-15u rise_b=5u first_strobe=15u second_strobe=215u stop=217u
+.param phase_a={-360*tone*rise_a} phase_b={-360*tone*rise_b}
 
 * supply through an ammeter
 vdd vdd 0 {vdd}

@@ -19,6 +19,9 @@ REFERENCE_START = 2e-6
 REFERENCE_PERIODS = 20
 RUNS = {"a_leads": ("main_order.sp", 1), "b_leads": ("main_order.sp", -1), "reference": ("main_reference.sp", 0)}
 PROBES = ("v(xfront.tap)", "v(xfront.gate)", "v(clk)")
+# The start-up window ends here, and a strobe waits at most this long after a window closes.
+STARTUP_END = 5e-6
+STROBE_WAIT = 10e-6
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -34,6 +37,32 @@ def spice_number(text):
     if suffix:
         raise MeasureError(f"unknown scale in {text!r}")
     return value
+
+
+def placement(itd, tone, order):
+    """Rising crossings of both tones and the strobe times of one channel order.
+
+    A positive itd with order 1 has channel A leading. The leading tone rises |itd| before the
+    start-up window ends, and each strobe sits in the gap after a rising window, at most
+    STROBE_WAIT after it closes and never past the middle of the gap, so the counted period
+    holds exactly one falling and one rising window for either sign.
+    """
+    if order not in (1, -1) or tone <= 0:
+        raise MeasureError(f"no channel order {order} or tone {tone:g} Hz")
+    period = 1 / tone
+    lag = order * itd
+    gap = period / 2 - abs(lag)
+    if gap <= 2e-6:
+        raise MeasureError(f"no room for strobes: itd {itd:g} s, tone {tone:g} Hz, order {order}")
+    lead = STARTUP_END - abs(lag)
+    first = STARTUP_END + min(STROBE_WAIT, gap / 2)
+    return {
+        "rise_a": lead + max(0.0, -lag),
+        "rise_b": lead + max(0.0, lag),
+        "first_strobe": first,
+        "second_strobe": first + period,
+        "stop": first + period + 2e-6,
+    }
 
 
 def deck(template, header, netlist, kit_cells, parameters, probes=()):
@@ -63,7 +92,7 @@ def simulate(folder, header, netlist, kit_cells, itd, tone, probes=()):
     for name, (template, order) in RUNS.items():
         run = folder / name
         run.mkdir(parents=True, exist_ok=True)
-        parameters = {"itd": itd, "tone": tone, "order": order} if order else {}
+        parameters = {"itd": itd, "tone": tone, **placement(itd, tone, order)} if order else {}
         (run / "run.sp").write_text(deck(ROOT / "benches" / template, header, netlist, kit_cells, parameters,
                                          probes if order else ()))
         log = open(run / "run.log", "w")

@@ -1,11 +1,12 @@
-standby: supply current of the whole front end with en low and the reference switched off with it
+standby: supply current of the whole front end after en drops inside an open window
 .include $ROOT/cells/itd_frontend.spice
 
 vdd vdd 0 {vdd}
 vsup vdd vdd_ip 0
-* enabled for a moment so every node leaves a defined state, then disabled
-ven en 0 pwl(0 0 100n 0 101n {vdd} 5u {vdd} 5.001u 0)
-iref vdd_ip iref pwl(0 0 100n 0 101n 1u 5u 1u 5.001u 0)
+* The tones open a window from about 15 us to 35 us. en and the reference drop at 25 us,
+* while the gate is high and the ring runs.
+ven en 0 pwl(0 0 100n 0 101n {vdd} 25u {vdd} 25.001u 0)
+iref vdd_ip iref pwl(0 0 100n 0 101n 1u 25u 1u 25.001u 0)
 vtrim_low t_low 0 0
 vtrim_high t_high 0 {vdd}
 
@@ -24,14 +25,56 @@ xload_a cmp_a 0 0 vdd vdd cmp_a_load sky130_fd_sc_hd__inv_1
 xload_b cmp_b 0 0 vdd vdd cmp_b_load sky130_fd_sc_hd__inv_1
 xload_clk clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
 
-.tran 1n 30u 0 50n
+.tran 1n 50u 0 50n
 
 .control
 set num_threads=1
-save i(vsup)
+save i(vsup) v(vdd) v(xfront.gate) v(xfront.tap)
+save v(xfront.xring.n1) v(xfront.xring.n2) v(xfront.xring.n3) v(xfront.xring.n4) v(xfront.xring.n5) v(xfront.xring.n6)
 run
-meas tran standby_a avg i(vsup) from=20u to=30u
+let supply = v(vdd)[0]
+let half = supply / 2
+
+* the case: gate high and the ring running when en drops
+meas tran gate_v find v(xfront.gate) at=24.99u
+meas tran tap_rise_first when v(xfront.tap)=$&half rise=1 td=20u
+meas tran tap_rise_last when v(xfront.tap)=$&half rise=20 td=20u
+let ring_mhz = 19 / (tap_rise_last - tap_rise_first) / 1e6
+echo "ring_mhz = $&ring_mhz"
+
+* standby current, settled
+meas tran standby_a avg i(vsup) from=40u to=50u
 let supply_na = standby_a * 1e9
 echo "supply_na = $&supply_na"
+
+* every ring node near a rail, worst from 1 us after en drops
+let rail_n1 = half - abs(v(xfront.xring.n1) - half)
+let rail_n2 = half - abs(v(xfront.xring.n2) - half)
+let rail_n3 = half - abs(v(xfront.xring.n3) - half)
+let rail_n4 = half - abs(v(xfront.xring.n4) - half)
+let rail_n5 = half - abs(v(xfront.xring.n5) - half)
+let rail_n6 = half - abs(v(xfront.xring.n6) - half)
+let rail_out = half - abs(v(xfront.tap) - half)
+meas tran worst_n1 max rail_n1 from=26u to=50u
+meas tran worst_n2 max rail_n2 from=26u to=50u
+meas tran worst_n3 max rail_n3 from=26u to=50u
+meas tran worst_n4 max rail_n4 from=26u to=50u
+meas tran worst_n5 max rail_n5 from=26u to=50u
+meas tran worst_n6 max rail_n6 from=26u to=50u
+meas tran worst_out max rail_out from=26u to=50u
+let rail_mv_n1 = worst_n1 * 1e3
+let rail_mv_n2 = worst_n2 * 1e3
+let rail_mv_n3 = worst_n3 * 1e3
+let rail_mv_n4 = worst_n4 * 1e3
+let rail_mv_n5 = worst_n5 * 1e3
+let rail_mv_n6 = worst_n6 * 1e3
+let rail_mv_out = worst_out * 1e3
+echo "rail_mv_n1 = $&rail_mv_n1"
+echo "rail_mv_n2 = $&rail_mv_n2"
+echo "rail_mv_n3 = $&rail_mv_n3"
+echo "rail_mv_n4 = $&rail_mv_n4"
+echo "rail_mv_n5 = $&rail_mv_n5"
+echo "rail_mv_n6 = $&rail_mv_n6"
+echo "rail_mv_out = $&rail_mv_out"
 .endc
 .end

@@ -25,14 +25,22 @@ XNAND_T4_PE trim4_n en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2
 XNAND_T4_NT trim4_n trim4 trim4_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNAND_T4_NE trim4_stack en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reference input
-* The iref path is opened at the pin by an lvt PMOS, because ncasc sits near 1.3 V
-* at slow and cold, above what an NMOS switch or a standard PMOS could pass.
-XSW_IREF ncasc en_n iref vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stacked diodes set ncasc, so every NMOS output sees the reference Vds
-* L=2 units at 0.25 uA, lvt cascodes to keep the iref pin low
-XNCASC_REF ncasc ncasc ngate vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-XNREF ngate ngate vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+* reference input, wide-swing
+* The pin sits one Vgs above vss. An lvt NMOS passes it, because a standard one, with its
+* source lifted 0.66 V, drops 0.4 V at slow and cold.
+XSW_IREF iref en ngate vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the reference takes its gate from the top of its cascode, so every NMOS output sees its Vds
+XNCASC_REF ngate ncasc nref_low vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+* L=2 units at 0.25 uA
+XNREF nref_low ngate vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+
+* cascode gate bias
+* A long standard-Vt diode at 0.25 uA sits about 0.27 V above the lvt cascodes' Vgs at every
+* corner, which leaves each NMOS mirror device that much Vds.
+XNCASC_FEED ncasc_feed pcasc_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
+* standard-Vt switch, because the lvt feed alone leaks about 7 nA at fast and hot with en low
+XSW_NCASC ncasc en_n ncasc_feed vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNCASC_DIODE ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NMOS outputs from iref
 * ring reference, a fixed quarter from iref and three quarters that track the supply
@@ -44,9 +52,11 @@ XNRING nring_low ngate vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0
 * supply-tracking share
 * res_high_po rather than res_xhigh_po, whose temperature coefficient ngspice drops
 XSW_SHARE share_top en_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRES_SHARE share_top share vss sky130_fd_pr__res_high_po_0p35 l=740
+XRES_SHARE share_top share vss sky130_fd_pr__res_high_po_0p35 l=746
 * diode and copy at the starving size, so Vgs tracks the ring's own NMOS
-XDIODE_SHARE share share vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* The diode is cascoded like the copy, so both see the same Vds.
+XCASC_SHARE share ncasc share_low vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+XDIODE_SHARE share_low share vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XCOPY_SHARE nring_low share vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNRING_CASC pgate_ring ncasc nring_low vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 * 0.25 uA into the tail reference diode
@@ -56,54 +66,81 @@ XNTAIL_CASC pgate_tail ncasc ntail_low vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2
 XNPCASC pcasc ngate vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascode bias
-* The stack puts the Vsg of a shorter lvt device across every PMOS mirror device. It sits
-* below the unit Vsg to leave vbn headroom at slow and cold, and the long units make the
-* Vds difference to their diode reference negligible.
+* The stack puts the Vsg of a shorter lvt device across every trim unit and its switch,
+* well below the unit Vsg, which leaves vbn headroom at slow and cold.
 XPCASC_TOP pcasc_mid pcasc_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
 XPCASC pcasc pcasc pcasc_mid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10
 
+* trim array, 119 mirror units in a 7 x 17 core
+* Each trim unit is its own instance, so a mismatch run draws every unit and the code steps
+* spread as drawn. The reference and always-on units only set the gain that the trim takes
+* out, so they are written with m, whose single draw has the spread of their sum; LVS merges
+* the drawn units of a group, which share drain, gate and source. Each group has one series
+* switch and one cascode of the same m, drawn beside the array, so the array holds mirror
+* devices alone. The ring of dummies around the core is drawn only; LVS drops it.
+
 * ring reference diode, 40 units
-* Units are lvt W=0.42 L=8 at 25 nA. L=8 sets matching (about 5 percent a unit) against
-* the gate load on pgate_ring, which sets the 1.2 us settling after en.
-XREF pgate_ring pgate_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=40
+* The reference takes its gate from the top of its own cascode, so reference and outputs
+* share one mirror Vds.
+XREF ref_drain pgate_ring vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=40
+XSW_REF ref_switched en_n ref_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=40
+XCASC_REF pgate_ring pcasc ref_switched vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40
 
-* Each group has its own standard-Vt series switch and lvt cascode, with m equal to its
-* unit count. An lvt switch leaks as much as a unit at fast and hot.
-* Groups are written with m, so a mismatch run draws one offset for a whole group and
-* understates the trim steps' spread. The layout draws every unit on its own.
+* always-on units, 48
+XBASE base_drain pgate_ring vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=48
+XSW_BASE base_switched en_n base_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=48
+XCASC_BASE vbn pcasc base_switched vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48
 
-* always-on units
-XBASE base_drain pgate_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=48
-XSW_BASE base_casc en_n base_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=48
-XCASC_BASE vbn pcasc base_casc vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=48
+* trim0, 1 unit
+XT0_1 trim0_drain pgate_ring vdd itd_bias_unit
+XSW_T0 trim0_switched trim0_n trim0_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCASC_T0 vbn pcasc trim0_switched vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* trim0 units
-XT0_1 trim0_drain pgate_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSW_T0 trim0_casc trim0_n trim0_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCASC_T0 vbn pcasc trim0_casc vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* trim1, 2 units
+XT1_1 trim1_drain pgate_ring vdd itd_bias_unit
+XT1_2 trim1_drain pgate_ring vdd itd_bias_unit
+XSW_T1 trim1_switched trim1_n trim1_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+XCASC_T1 vbn pcasc trim1_switched vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 
-* trim1 units
-XT1 trim1_drain pgate_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-XSW_T1 trim1_casc trim1_n trim1_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-XCASC_T1 vbn pcasc trim1_casc vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+* trim2, 4 units
+XT2_1 trim2_drain pgate_ring vdd itd_bias_unit
+XT2_2 trim2_drain pgate_ring vdd itd_bias_unit
+XT2_3 trim2_drain pgate_ring vdd itd_bias_unit
+XT2_4 trim2_drain pgate_ring vdd itd_bias_unit
+XSW_T2 trim2_switched trim2_n trim2_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+XCASC_T2 vbn pcasc trim2_switched vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 
-* trim2 units
-XT2 trim2_drain pgate_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-XSW_T2 trim2_casc trim2_n trim2_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-XCASC_T2 vbn pcasc trim2_casc vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
+* trim3, 8 units
+XT3_1 trim3_drain pgate_ring vdd itd_bias_unit
+XT3_2 trim3_drain pgate_ring vdd itd_bias_unit
+XT3_3 trim3_drain pgate_ring vdd itd_bias_unit
+XT3_4 trim3_drain pgate_ring vdd itd_bias_unit
+XT3_5 trim3_drain pgate_ring vdd itd_bias_unit
+XT3_6 trim3_drain pgate_ring vdd itd_bias_unit
+XT3_7 trim3_drain pgate_ring vdd itd_bias_unit
+XT3_8 trim3_drain pgate_ring vdd itd_bias_unit
+XSW_T3 trim3_switched trim3_n trim3_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+XCASC_T3 vbn pcasc trim3_switched vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 
-* trim3 units
-XT3 trim3_drain pgate_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-XSW_T3 trim3_casc trim3_n trim3_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-XCASC_T3 vbn pcasc trim3_casc vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-
-* trim4 units
-XT4 trim4_drain pgate_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XSW_T4 trim4_casc trim4_n trim4_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-XCASC_T4 vbn pcasc trim4_casc vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
-
-* array dummies, one ring around the 7 x 17 core
-XDUM vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=52
+* trim4, 16 units
+XT4_1 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_2 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_3 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_4 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_5 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_6 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_7 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_8 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_9 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_10 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_11 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_12 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_13 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_14 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_15 trim4_drain pgate_ring vdd itd_bias_unit
+XT4_16 trim4_drain pgate_ring vdd itd_bias_unit
+XSW_T4 trim4_switched trim4_n trim4_drain vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
+XCASC_T4 vbn pcasc trim4_switched vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 
 * ring diodes, same size as the starving devices
 XDIODE_N vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -130,48 +167,20 @@ XOFF_SHARE share en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.121
 XOFF_VBN vbn en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_IB_A ib_a en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_IB_B ib_b en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOFF_PGATE_RING pgate_ring en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pgate_ring is held at vss, not vdd, so that on enable the reference units charge it at full
+* Vsg. From vdd the 1 V slew at the 1 uA of the reference would take about 2 us.
+XOFF_PGATE_RING pgate_ring en_n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_PGATE_TAIL pgate_tail en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_PCASC pcasc en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFF_PCASC_MID pcasc_mid en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF_VBP vbp en vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate
-Cw_en_n en_n vss 1f
-Cw_trim0_n trim0_n vss 1f
-Cw_trim1_n trim1_n vss 1f
-Cw_trim2_n trim2_n vss 1f
-Cw_trim3_n trim3_n vss 1f
-Cw_trim4_n trim4_n vss 1f
-Cw_ngate ngate vss 1f
-Cw_ncasc ncasc vss 1f
-Cw_nring_low nring_low vss 1f
-Cw_share share vss 1f
-Cw_share_top share_top vss 1f
-Cw_ntail_low ntail_low vss 1f
-Cw_pgate_ring pgate_ring vss 1f
-Cw_pgate_tail pgate_tail vss 1f
-Cw_pcasc pcasc vss 1f
-Cw_pcasc_mid pcasc_mid vss 1f
-Cw_tail_a tail_a vss 1f
-Cw_tail_b tail_b vss 1f
-Cw_tail_a_casc tail_a_casc vss 1f
-Cw_tail_b_casc tail_b_casc vss 1f
-Cw_trim0_stack trim0_stack vss 1f
-Cw_trim1_stack trim1_stack vss 1f
-Cw_trim2_stack trim2_stack vss 1f
-Cw_trim3_stack trim3_stack vss 1f
-Cw_trim4_stack trim4_stack vss 1f
-Cw_base_drain base_drain vss 1f
-Cw_base_casc base_casc vss 1f
-Cw_trim0_drain trim0_drain vss 1f
-Cw_trim0_casc trim0_casc vss 1f
-Cw_trim1_drain trim1_drain vss 1f
-Cw_trim1_casc trim1_casc vss 1f
-Cw_trim2_drain trim2_drain vss 1f
-Cw_trim2_casc trim2_casc vss 1f
-Cw_trim3_drain trim3_drain vss 1f
-Cw_trim3_casc trim3_casc vss 1f
-Cw_trim4_drain trim4_drain vss 1f
-Cw_trim4_casc trim4_casc vss 1f
-
 .ends itd_bias
+
+* one trim unit, the mirror device alone
+* Standard-Vt L=10 at 25 nA spreads about 3.3 percent a unit, against 5 percent for an lvt
+* L=8 unit, for 1.25 times the gate area on pgate_ring. Its Vsg near 1.05 V at slow and cold
+* still leaves the NMOS cascode under pgate_ring in saturation.
+.subckt itd_bias_unit drain gate vdd
+XMIRROR drain gate vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends itd_bias_unit

@@ -1,28 +1,27 @@
-* itd_buf: starved Schmitt trigger and squaring chain for the ring tap
+* itd_buf: input inverter, starved Schmitt trigger and squaring chain for the ring tap
 .subckt itd_buf in en vbn vbp out vdd vss
 
-* starved Schmitt trigger
-* Starving devices at 0.42 of the vbn and vbp diodes give about 0.63 uA, which bounds the
-* current while a hold leaves the input near a threshold.
-XPS sp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum input devices keep the load on the ring node near 2 fF
-XP1 sy in sp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP2 so in sy vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP3 sy so vss vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN2 so in sx vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1 sx in sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN3 sx so vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNS sn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* input inverter
+* Two minimum gates are all that the ring's last node sees, about the load of the next stage's
+* input. The Schmitt trigger's four input gates and their wiring on the tap had made the last
+* stage the slowest to resume after a hold (20.5 ns at slow_cold). A held tap is rounded to a
+* rail by the ring's own keeper, so the unstarved inverter draws no current in a hold. clk
+* follows the inverted tap.
+XIP x in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN x in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input keeper
-* Pulls the held ring tap toward the side the Schmitt trigger has already taken, so a
-* long hold never makes a clk edge. Starved to about 80 nA (L=8 and L=16, W=0.42), well
-* above the leakage of a held node and small against I_ring. L=20 has no valid ss model,
-* and L=1 on the switching pair keeps its off leakage low.
-XKPS kp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKP in so kp vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKN in so kn vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XKNS kn vbn vss vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* starved Schmitt trigger
+* Starving devices copy the vbn and vbp diodes 1:1 at a shorter L, about 1.5 uA, which bounds
+* the current while a hold leaves the input near a threshold. At 0.63 uA the drawn buffer's
+* Schmitt output could not follow the ring at slow_cold.
+XPS sp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.84 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP1 sy x sp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP2 so x sy vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP3 sy so vss vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 so x sx vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1 sx x sn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 sx so vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNS sn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.84 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * standby clamp
 * With en low vbn and vbp sit at their off rails and the Schmitt output would float, so it
@@ -38,11 +37,5 @@ XBN b a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 p
 * 2:1 output inverter drives an inv_1 and a flop clock pin with edges well under 1 ns
 XCP out b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XCN out b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* wire estimate
-Cw_so so vss 1f
-Cw_a a vss 1f
-Cw_b b vss 1f
-Cw_out out vss 1f
 
 .ends itd_buf

@@ -23,13 +23,11 @@ xgate halt gate_1 vss vss vdd vdd gate sky130_fd_sc_hd__and2b_2
 xring gate en vbn vbp tap vdd vss itd_ring
 xbuf tap en vbn vbp clk vdd vss itd_buf
 
-* idle follows the gate's fall by four delay gates and lets a waiting strobe through
-xidle1 gate vss vss vdd vdd idle_1 sky130_fd_sc_hd__dlygate4sd2_1
-xidle2 idle_1 vss vss vdd vdd idle_2 sky130_fd_sc_hd__dlygate4sd2_1
-xidle3 idle_2 vss vss vdd vdd idle_3 sky130_fd_sc_hd__dlygate4sd2_1
-xidle4 idle_3 vss vss vdd vdd idle_4 sky130_fd_sc_hd__dlygate4sd2_1
+* idle waits for the hold timer, so the last clk edge of a window has passed before a waiting
+* strobe copies the count
+xtimer gate en vbp busy vdd vss itd_idle
 xrunning halt window_d vss vss vdd vdd running sky130_fd_sc_hd__and2b_1
-xidle running idle_4 vss vss vdd vdd idle sky130_fd_sc_hd__nor2_1
+xidle running busy vss vss vdd vdd idle sky130_fd_sc_hd__nor2_1
 
 * wire estimates
 Cw_window window vss 2f

@@ -16,8 +16,9 @@ standby) with one set of settings:
   grows through the holds, where nothing moves.
 
 ngspice lowers trtol to 1 by itself when XSPICE devices are present, so the main testbench with
-its d_cosim counter runs on the same setting. The block testbenches in ``benches/blocks/`` are not
-on these settings yet.
+its d_cosim counter runs on the same setting. The block testbenches in ``benches/blocks/`` that
+hold the ring run with the same options and step cap. The buffer's delay testbench times a
+single edge and caps its step at 5 ns.
 
 Convergence run
 ---------------

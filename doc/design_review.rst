@@ -190,39 +190,57 @@ settings. Each finding came with a failing case.
      - The main testbench miscounts for a negative ITD, because its strobes are placed from the
        ITD's sign and size.
      - high
-     - Strobes to be placed from the tone period, with a pytest of the placement at both signs.
-     - ``make typ`` at both signs
-     - Open, listed in ``signoff/pending``.
+     - ``main_run.placement`` puts the strobes from the tone period: the start-up window ends at
+       5 us, and each strobe waits at most 10 us after a rising window closes, never past the
+       middle of the gap. ``make typ`` prints the count whatever the row's verdict.
+     - pytest of the placement (both signs and orders, 1 to 120 us at 1, 2 and 5 kHz);
+       ``make typ`` at both signs
+     - Fixed. See the README for the ``make typ`` runs at both signs.
    * - DR14
      - ``idle`` rises a few ns after the gate falls, while the buffer's last clk edge comes 23 to
        34 ns after the tap crossing, so a strobe near a window's end can copy a changing count.
      - high
-     - ``idle`` to rise after the last possible clk edge at the slowest corner, and the counter
-       to ignore clk while idle.
-     - short deck at slow_cold ordering the three events; review_cases row
-     - Open, listed in ``signoff/pending`` (review_strobe_race and the review_cases miss).
+     - ``idle`` waits for the hold timer ``itd_idle``, a capacitor charged from the vbp mirror,
+       whose delay follows the keeper currents over the corners, and the counter ignores clk
+       while idle. The idle testbench found clk edges up to 206 ns after the gate's fall
+       (typical), from the keepers rounding a held tap across the buffer's threshold.
+     - idle testbench (ten closing phases, row idle_order at slow_cold); review_cases
+     - Fixed on the schematic. idle rises 771, 974 and 1066 ns after the gate's fall at
+       slow_cold, typical and fast_hot, 661, 769 and 984 ns after the last clk edge
+       (``signoff sim signoff/itd.toml idle``, 2026-12-21). The counter's ten cases pass.
    * - DR15
      - Enable dropped inside a window leaves a ring node between the rails and its keeper's
        sense inverter conducting.
      - high
-     - Sense inverters powered only while en is high, and every ring node pulled to a rail with
-       en low.
-     - standby deck dropping en inside a window
-     - Open, listed in ``signoff/pending``.
+     - The keepers run on hold (en and not gate) from the ring's own logic, and every ring node
+       has a standby pull, so with en low the nodes sit on alternating rails from n1 low. All
+       seven stages are one subcircuit with the same devices.
+     - standby testbench, which now drops en inside an open window and prints every node's
+       distance from its rail
+     - Fixed on the schematic: 155 nA at fast_hot with every node within 0.01 mV of its rail,
+       where the first cut's ring drew 7.2 uA with nodes up to 614 mV from a rail (``signoff
+       sim signoff/itd.toml standby --corner fast_hot``, 2026-12-21).
    * - DR16
      - The trim units match worse than the cell says, and groups written with ``m`` share one
        mismatch draw.
      - medium
-     - Larger units written one by one, checked by a fixed-seed mismatch run of the trim law.
-     - ``make mc``; LVS of the drawn bias
-     - Open, listed in ``signoff/pending``.
+     - Standard-Vt mirror units of W=0.42 L=10 (about 3.4 percent each), drawn one by one in a
+       common-centroid array with a ring of dummies. Every trim unit is its own ``itd_bias_unit``
+       instance, and the reference and always-on groups, which only set the gain, are written
+       with ``m``. Each group has one switch and one cascode beside the array. A first version
+       with a switch and a cascode in every unit made every deck four times slower.
+     - ``make mc`` (30 fixed-seed samples of the trim law); LVS of the drawn bias
+     - Fixed. Every step of every sample lies between 0.641 and 1.646 LSB and the carry step's
+       sigma is 0.209 LSB (``make mc``, ``doc/trim_mismatch.rst``, schematic), and the drawn bias
+       matches its schematic in LVS.
    * - DR17
      - The iref pin leaves about 0.3 V of compliance at slow_cold.
      - medium
-     - A wide-swing input to the cascode mirror, with the pin voltage at each corner in the port
-       table.
-     - bias block deck at slow_cold
-     - Open, listed in ``signoff/pending``.
+     - A wide-swing input: the reference takes its gate from the top of its cascode, whose gate
+       comes from a separate long diode, and an lvt NMOS switch passes the pin.
+     - bias testbench at the three corners (``bias_dc``, printing ``iref_v``)
+     - Fixed on the schematic: the pin sits at 0.609, 0.668 and 0.545 V at typical, slow_cold
+       and fast_hot (was 1.159, 1.284 and 1.020 V), ``signoff sim benches/mc.toml bias_dc``.
    * - DR18
      - The counter cannot be timed by the flow: a latch, and a self-timed strobe pulse that
        clears the count asynchronously.

@@ -108,3 +108,108 @@ With ``method=gear`` and ``reltol=1e-4`` the gated deck at slow_cold came within
 a 0.2 ns run, but the same setting read 0.5 percent slow at typical (``doc/convergence.rst``).
 We did not look for the cause. Settings are therefore judged at two corners, and trapezoidal
 integration with ``trtol=1`` was kept.
+
+Idle rose before the last clk edge of a window
+----------------------------------------------
+
+``idle`` followed the gate's fall by four delay gates, about 1.1 ns. The idle testbench at
+slow_cold (``signoff sim signoff/itd.toml idle --corner slow_cold``, schematic) showed clk edges
+up to 279 ns after the gate fell, because the keepers round a held tap across the buffer's
+threshold after the ring has stopped, and nine of ten windows had a clk edge after idle rose. A
+strobe could then copy a count that was still changing. ``idle`` now waits for the hold timer
+``itd_idle``, a capacitor charged from the vbp mirror, so its delay follows the keeper currents
+over the corners, and the counter ignores clk while idle. A first timer of 86 fF gave 175 ns at
+slow_cold, short of the worst edge, and its capacitor was made five times larger.
+
+Drawn buffer was 60 percent slower than its schematic
+-----------------------------------------------------
+
+The first drawing of ``itd_buf`` put 1.06 fF between ``in`` and the Schmitt output ``so``, from
+keeper gate contacts on ``so`` and drain columns running beside ``in``. The tap-to-clk delay
+went from 31 ns to 71 ns at typical and 147 ns at slow_cold (extracted, ``signoff run
+signoff/itd_buf.toml``), about 40 ns for each fF. One ``in`` contact for each stack with the
+other gate tied by poly, keeper contacts at the far end of the gate, and ``vbp`` routed between
+``in`` and ``so`` brought it to 0.38 fF and 49 ns. Spacing alone helps little: two parallel met1
+wires 2 um long extract 0.17 fF at 0.26 um and still 0.07 fF at 1 um apart.
+
+Contacts and vias placed at the contact pitch broke the spacing rules
+---------------------------------------------------------------------
+
+In the buffer's first drawings, mcons placed at the licon pitch of 0.34 um broke the 0.19 um
+mcon spacing (ct.2), two vias of one net 0.06 um apart merged into one non-square via
+(via.1a_b), and two via pads on one met2 track 0.08 um apart left a notch (m2.2). mcons now have
+their own pitch of 0.36 um, stubs of one net within a pad's width share a via, and close pads
+are bridged.
+
+Enable dropped inside a window left the keepers drawing microamps
+-----------------------------------------------------------------
+
+The keepers' sense inverters followed the gate alone, so with en dropped while a window was open
+they stayed powered while vbn and vbp went to their off rails, and a node left near mid-supply
+made the unstarved sense inverter conduct. The standby testbench, changed to drop en at 25 us
+inside an open window, read 7.2 uA at fast_hot with nodes up to 614 mV from a rail on the first
+cut's ring. The keepers now run on hold (en and not gate), and every node is parked on a rail
+with en low, alternating around the ring from n1 low. The same testbench reads 155 nA with every
+node within 0.01 mV of its rail (schematic, ``signoff sim signoff/itd.toml standby --corner
+fast_hot``).
+
+Keepers on every stage slowed the ring
+--------------------------------------
+
+Making the seven stages alike put a keeper and two standby pulls on every node, which slowed the
+ring by 5.2 percent (7.58 MHz at code 12, ring_freq testbench, typical, schematic). The MOS
+capacitors went from W=0.965 to W=0.895 to centre it again.
+
+Drawn ring was 10 percent slower than its schematic
+---------------------------------------------------
+
+Each ring node of the drawn ring carries about 6.55 fF of wiring, against the 1.5 fF estimate,
+mostly the stage's own output strap across its devices. The ring ran at 7.17 MHz at code 12
+(``signoff sim signoff/itd_ring.toml ring_freq --corner typical``, extracted) where its
+schematic read 7.98 MHz. The MOS capacitors went to W=0.72 and, once the buffer's lighter input
+stage had taken about 6 fF off the last node, to W=0.845, which reads 8.02 MHz on the same
+testbench.
+
+Bias reference and start-up
+---------------------------
+
+A standard NMOS iref switch, with its source lifted 0.66 V by the wide-swing input, dropped
+0.4 V at slow_cold and put the pin at 1.05 V, so it became an lvt device. Standard-Vt trim units
+with pgate_ring pulled to vdd while disabled settled in about 2.9 us, because pgate_ring slews
+1 V on the 1 uA of the reference. pgate_ring is now held at vss while disabled, so the
+reference units charge it at full Vsg, and the units are L=10, which settles in 1.25 to 1.48 us.
+The lvt feed of the cascode-gate diode leaked about 7 nA at fast_hot with en low and got a
+standard-Vt series switch.
+
+Bias written unit by unit made every testbench four times slower
+----------------------------------------------------------------
+
+The first unit-by-unit bias placed 119 units of three devices each and 52 dummy units, 573
+devices where the grouped bias had about 75. An 8 us stretch of the gated testbench at slow_cold
+took 192 s against 47 s with the grouped bias (one ngspice run each on the same ring and
+buffer), which the CI budget could not carry. The array now holds mirror devices alone: every
+trim unit is its own instance, the reference and always-on groups are written with ``m``, each
+group has one series switch and one cascode beside the array, and the dummies are drawn but not
+simulated. The same stretch took 45 s.
+
+Drawn buffer lost the ring at slow_cold
+---------------------------------------
+
+With the ring and the buffer both drawn, clk made only 5 edges in the gated testbench at
+slow_cold (``signoff sim ... gated --corner slow_cold``, extracted). The Schmitt trigger's
+starving devices, at 0.42 of the bias diodes, charged its output too slowly for a ring half
+period of about 80 ns once the drawn input-to-output capacitance was added. They now copy the
+diodes 1:1 at L=0.84, and the buffer's tap-to-clk delay is 34, 40 and 32 ns at typical,
+slow_cold and fast_hot (``signoff sim signoff/itd_buf.toml buf_delay``, extracted), where it was
+49, 66 and 45 ns.
+
+Last ring stage resumed slowest after a hold
+--------------------------------------------
+
+With the ring and buffer drawn, the gate resumption at slow_cold read 20.46 ns against 20 ns
+(``signoff sim signoff/itd.toml resume --corner slow_cold``, extracted): two of the ten hold
+phases left the last stage to move first, and that stage also carried the Schmitt trigger's four
+input gates, the buffer's input keeper and their wiring, about 6 fF more than a ring node. The
+buffer now starts with a minimum inverter, the ring's own keeper on the last stage replaces the
+buffer's input keeper, and the tap carries 0.29 fF of wiring. The same testbench read 12.1 ns
+with this buffer as a schematic.

@@ -2,7 +2,8 @@
 // The common comparator level is kept by a set/reset latch whenever both lines agree, and the
 // count direction is taken from it on each rising window_d: up when cmp_a has left that level.
 // A strobe copies the accumulator to count and clears it once idle says the ring's gate has
-// closed, so a strobe that comes inside a window waits for the window to end. A saturated
+// closed and its last clk edge has passed, so a strobe that comes inside a window waits for
+// the window to end. Clk edges while idle are ignored. A saturated
 // accumulator raises halt, which stops the ring, so a window that never closes still lets a
 // waiting strobe through.
 `timescale 1ns/1ps
@@ -45,11 +46,14 @@ module itd_counter (
     end
 
     // An edge still in flight through the buffer after the gate closes counts with this
-    // window's direction, which only changes at the next window's opening.
+    // window's direction, which only changes at the next window's opening. idle rises only
+    // after the last such edge, so an edge while idle is a stray one and is not counted.
     always_ff @(posedge clk or negedge rst_n or posedge done) begin
         if (!rst_n || done) begin
             accumulator <= '0;
             saturated <= 1'b0;
+        end else if (idle) begin
+            accumulator <= accumulator;
         end else if (up) begin
             if (accumulator == MAX_COUNT) saturated <= 1'b1;
             else accumulator <= accumulator + 12'sd1;

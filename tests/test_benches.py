@@ -167,3 +167,53 @@ def test_counter_cases_parse_counts_fails():
 def test_counter_cases_parse_rejects_inconsistent_output(text):
     with pytest.raises(MeasureError):
         counter_cases.parse(text)
+
+
+def windows_of(rise_a, rise_b, tone, stop):
+    """Intervals in which the two tones sit on opposite sides of mid-supply, up to stop."""
+    start, end = sorted((rise_a, rise_b))
+    found = []
+    for half in range(-4, int(stop * tone * 2) + 2):
+        shift = half / (2 * tone)
+        found.append((start + shift, end + shift, "rise" if half % 2 == 0 else "fall"))
+    return found
+
+
+@pytest.mark.parametrize("tone,itd", [(5e3, 1e-6), (5e3, 20e-6), (5e3, 63e-6), (5e3, 90e-6),
+                                      (2e3, 20e-6), (2e3, 120e-6), (1e3, 45e-6), (1e3, 120e-6)])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("order", [1, -1])
+def test_placement_counts_one_falling_and_one_rising_window(tone, itd, sign, order):
+    place = main_run.placement(sign * itd, tone, order)
+    first, second = place["first_strobe"], place["second_strobe"]
+    assert second - first == pytest.approx(1 / tone)
+    assert place["stop"] > second + 100e-9
+    # the channel that leads is A exactly when order times itd is positive
+    assert (place["rise_a"] < place["rise_b"]) == (order * sign > 0)
+    assert abs(place["rise_a"] - place["rise_b"]) == pytest.approx(itd)
+    inside = []
+    for start, end, kind in windows_of(place["rise_a"], place["rise_b"], tone, place["stop"]):
+        assert not start < first < end and not start < second < end
+        # the strobe that follows a window waits for its last clk edges
+        assert not 0 <= first - end < 1e-6 and not 0 <= second - end < 1e-6
+        if first < start and end < second:
+            inside.append(kind)
+    assert inside == ["fall", "rise"]
+
+
+def test_placement_of_the_default_deck():
+    place = main_run.placement(20e-6, 5e3, 1)
+    expected = {"rise_a": -15e-6, "rise_b": 5e-6, "first_strobe": 15e-6, "second_strobe": 215e-6, "stop": 217e-6}
+    assert place == pytest.approx(expected)
+    swapped = main_run.placement(20e-6, 5e3, -1)
+    assert (swapped["rise_a"], swapped["rise_b"]) == pytest.approx((5e-6, -15e-6))
+    deck = (main_run.ROOT / "benches" / "main_order.sp").read_text()
+    line = next(line for line in deck.splitlines() if line.startswith(".param rise_a="))
+    values = dict(item.split("=") for item in line.split()[1:])
+    assert {name: main_run.spice_number(text) for name, text in values.items()} == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("itd,tone,order", [(99e-6, 5e3, 1), (-99e-6, 5e3, 1), (20e-6, 0.0, 1), (20e-6, 5e3, 0)])
+def test_placement_refuses_what_cannot_fit(itd, tone, order):
+    with pytest.raises(MeasureError):
+        main_run.placement(itd, tone, order)

@@ -1,15 +1,11 @@
 itd_bias output compliance over the load voltages
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/itd_bias.spice
-.temp 27
-.param supply=1.8
 
 * supplies, enable, code 31 for the largest array current
 * DC sweeps hold en high throughout, because a compliance check has no state to start from.
-Vdd vdd 0 {supply}
+Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ven en 0 {supply}
-Vtrim trim_high 0 {supply}
+Ven en 0 {vdd}
+Vtrim trim_high 0 {vdd}
 Iref vdd iref 1u
 
 * Each output is held by a swept source in turn and its current read from the source.

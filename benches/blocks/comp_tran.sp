@@ -1,18 +1,25 @@
 itd_comp propagation delay and output edges with sine input
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../cells/itd_comp.spice
-.temp 27
-.param supply=1.8 frequency=5k
+.param frequency=5k
 
 * supplies
-Vdd vdd 0 {supply}
+Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vbias bias_supply 0 {supply}
 
-* enable and tail reference
-Ven en 0 PWL(0 0 100n 0 101n {supply})
-Iref bias_supply ib PWL(0 0 100n 0 101n 1u)
+* enable and the bench's reference current
+Ven en 0 PWL(0 0 100n 0 101n {vdd})
+Iref vdd iref PWL(0 0 100n 0 101n 1u)
+* bias block at code 12 feeds both tails, as in the front end
+.param code=12
+.param trim_0={vdd*(code%2)} trim_1={vdd*(floor(code/2)%2)} trim_2={vdd*(floor(code/4)%2)}
++ trim_3={vdd*(floor(code/8)%2)} trim_4={vdd*(floor(code/16)%2)}
+vtrim0 t0 0 {trim_0}
+vtrim1 t1 0 {trim_1}
+vtrim2 t2 0 {trim_2}
+vtrim3 t3 0 {trim_3}
+vtrim4 t4 0 {trim_4}
+Xbias iref en t0 t1 t2 t3 t4 ib ib_b vbn vbp vdd vss itd_bias
+* the second tail and the ring current into diodes, as their loads would take them
+Xdiode_b ib_b ib_b vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 1 Vpp channel tone, starting at its minimum
 Vsig source 0 SIN(0.9 0.5 {frequency} 0 0 -90)
@@ -23,17 +30,13 @@ Xcomp inp inn ib en out vdd vss itd_comp
 
 * XOR input as load
 Xxor out vss vss vss vdd vdd window sky130_fd_sc_hd__xor2_1
-* wire estimate
-Cwout out vss 2f
 
 .control
 set num_threads=1
 save v(source) v(inp) v(out) v(vdd)
 
 * 5 kHz, second rising and first falling crossing
-* Tighter truncation control, so the output edges get time steps of their own. With the
-* defaults the 10-90 times come out near the 20 ns maximum step.
-option trtol=1 reltol=1e-4
+* The project's tolerances (reltol=1e-4 trtol=1) give the output edges steps of their own.
 tran 1n 300u 0 20n
 let half = 0.5*v(vdd)[0]
 let low = 0.1*v(vdd)[0]

@@ -1,80 +1,61 @@
-ring_freq: free-running frequency and supply current of itd_ring with itd_buf
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../cells/itd_ring.spice
-.include ../../cells/itd_buf.spice
-.temp 27
-.param supply=1.8 iring=1.5u
+ring_freq: free-running frequency and supply current of itd_ring at code 12, fed by itd_bias
+* The ring's own configuration lists only itd_ring, so bias and buffer come in as schematics.
+.include $ROOT/cells/itd_bias.spice
+.include $ROOT/cells/itd_buf.spice
+.param code=12
+.param trim_0={vdd*(code%2)} trim_1={vdd*(floor(code/2)%2)} trim_2={vdd*(floor(code/4)%2)}
++ trim_3={vdd*(floor(code/8)%2)} trim_4={vdd*(floor(code/16)%2)}
 
-* supplies
-Vbias vdd_bias 0 {supply}
-Vring vdd_ring 0 {supply}
-Vbuf vdd_buf 0 {supply}
-Vlogic vdd_logic 0 {supply}
-.model sw_off sw vt=0.9 vh=0.1 ron=100 roff=1e13
+vdd vdd 0 {vdd}
+vsup_ring vdd vdd_ring 0
+vsup_buf vdd vdd_buf 0
+ven en 0 pwl(0 0 100n 0 101n {vdd} 9u {vdd} 9.001u 0)
+iref vdd iref pwl(0 0 100n 0 101n 1u 9u 1u 9.001u 0)
+vtrim0 t0 0 {trim_0}
+vtrim1 t1 0 {trim_1}
+vtrim2 t2 0 {trim_2}
+vtrim3 t3 0 {trim_3}
+vtrim4 t4 0 {trim_4}
 
-* enable
-Ven en_src 0 pwl(0 0 100n 0 101n {supply} 5.5u {supply} 5.501u 0)
-Ren en_src en_a 1k
-Xen_buf en_a 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
+* free run from 1 us, held from 7 us, en low from 9 us
+vgate gate_src 0 pwl(0 0 1u 0 1.001u {vdd} 7u {vdd} 7.001u 0)
+xgate_drive gate_src 0 0 vdd vdd gate sky130_fd_sc_hd__buf_2
 
-* gate open from 150 ns, held from 3.5 us
-Vgate gate_src 0 pwl(0n 0 150n 0 151n {supply} 3500n {supply} 3501n 0)
-Rgate gate_src gate_a 1k
-Xgate_buf gate_a 0 0 vdd_logic vdd_logic gate sky130_fd_sc_hd__buf_2
+xbias iref en t0 t1 t2 t3 t4 ib_a ib_b vbn vbp vdd 0 itd_bias
+* comparator tails stand in as their input diodes
+xdiode_a ib_a ib_a 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_b ib_b ib_b 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xring gate en vbn vbp tap vdd_ring 0 itd_ring
+xbuf tap en vbn vbp clk vdd_buf 0 itd_buf
+* the counter's first flop loads clk
+xload clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
 
-* bias diodes, switched off with en
-Iring_n vdd_bias vbn pwl(0 0 100n 0 101n {iring} 5.5u {iring} 5.501u 0)
-XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cbn vbn 0 200f
-Iring_p vbp 0 pwl(0 0 100n 0 101n {iring} 5.5u {iring} 5.501u 0)
-XDP vbp vbp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cbp vbp vdd_bias 200f
-Sn vbn 0 0 en sw_off
-Sp vbp vdd_bias 0 en sw_off
+.tran 1n 11u 0 50n
 
-* ring and buffer
-Xring gate en vbn vbp tap vdd_ring 0 itd_ring
-Xbuf tap en vbn vbp clk vdd_buf 0 itd_buf
-Xload_inv clk 0 0 vdd_logic vdd_logic clk_b sky130_fd_sc_hd__inv_1
-Xload_ff clk 0 vdd_logic 0 0 vdd_logic vdd_logic clk_q sky130_fd_sc_hd__dfrtp_1
 .control
 set num_threads=1
-save tap clk vring#branch vbuf#branch
-tran 1n 7.5u
+save v(vdd) v(tap) i(vsup_ring) i(vsup_buf)
+run
+let half = v(vdd)[0] / 2
 
-* frequency over 16 periods after 1 us of running
-meas tran t_first when v(tap)=0.9 rise=1 td=1.1u
-meas tran t_last when v(tap)=0.9 rise=17 td=1.1u
-let freq_mhz = 16/(t_last - t_first)/1e6
+* 16 periods after the bias has settled
+meas tran t_first when v(tap)=$&half rise=1 td=2.5u
+meas tran t_last when v(tap)=$&half rise=17 td=2.5u
+let freq_mhz = 16 / (t_last - t_first) / 1e6
+echo "freq_mhz = $&freq_mhz"
 
-* clk edges after the tap
-meas tran tap_rise when v(tap)=0.9 rise=4 td=1.1u
-meas tran clk_rise_at when v(clk)=0.9 rise=1 td=$&tap_rise
-meas tran tap_fall when v(tap)=0.9 fall=4 td=1.1u
-meas tran clk_fall_at when v(clk)=0.9 fall=1 td=$&tap_fall
-let delay_rise = clk_rise_at - tap_rise
-let delay_fall = clk_fall_at - tap_fall
-meas tran clk_rise trig v(clk) val=0.18 rise=4 td=1.1u targ v(clk) val=1.62 rise=4 td=1.1u
-meas tran clk_fall trig v(clk) val=1.62 fall=4 td=1.1u targ v(clk) val=0.18 fall=4 td=1.1u
-let delay_rise_ns = delay_rise*1e9
-let delay_fall_ns = delay_fall*1e9
-let clk_rise_ns = clk_rise*1e9
-let clk_fall_ns = clk_fall*1e9
-
-* supply current: running, held, en low
-meas tran ring_run avg vring#branch from=1.2u to=3.2u
-meas tran buf_run avg vbuf#branch from=1.2u to=3.2u
-meas tran ring_hold avg vring#branch from=4.0u to=5.0u
-meas tran buf_hold avg vbuf#branch from=4.0u to=5.0u
-meas tran ring_off avg vring#branch from=6.5u to=7.5u
-meas tran buf_off avg vbuf#branch from=6.5u to=7.5u
-let run_ua = -(ring_run + buf_run)*1e6
-let ring_run_ua = -ring_run*1e6
-let buf_run_ua = -buf_run*1e6
-let hold_ua = -(ring_hold + buf_hold)*1e6
-let off_na = -(ring_off + buf_off)*1e9
-print freq_mhz delay_rise_ns delay_fall_ns clk_rise_ns clk_fall_ns
-print run_ua ring_run_ua buf_run_ua hold_ua off_na
+* supply currents over the same whole periods, then held and with en low
+meas tran ring_run avg i(vsup_ring) from=$&t_first to=$&t_last
+meas tran buf_run avg i(vsup_buf) from=$&t_first to=$&t_last
+meas tran ring_hold avg i(vsup_ring) from=8u to=9u
+meas tran ring_off avg i(vsup_ring) from=10u to=11u
+let ring_ua = ring_run * 1e6
+let buf_ua = buf_run * 1e6
+let ring_hold_na = ring_hold * 1e9
+let ring_off_na = ring_off * 1e9
+echo "ring_ua = $&ring_ua"
+echo "buf_ua = $&buf_ua"
+echo "ring_hold_na = $&ring_hold_na"
+echo "ring_off_na = $&ring_off_na"
 .endc
 .end

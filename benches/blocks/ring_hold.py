@@ -1,166 +1,168 @@
-#!/usr/bin/env python3
-"""Long hold of itd_ring with itd_buf at fast and hot, closed just past each tap crossing."""
+"""Long hold of itd_ring with its bias and buffer, closed just past a rising and a falling tap crossing."""
+
 import os
-import re
+import pathlib
 import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-RUN = os.environ.get("RING_RUN", os.path.join(ROOT, "build", "blocks", "hold"))
-CELLS = os.path.join(ROOT, "cells")
-CORNER, TEMP, SUPPLY = "ff", 85, 1.98
-HOLD = 5e-3
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, crossings, print_figures, read_wrdata  # noqa: E402
+
+CODE = 12
+OPEN = 1.0e-6
+SETTLE = 2.5e-6
 LAG = 3e-9
-T_SETTLE = 1.5e-6
+HOLD = 5e-3
+AFTER = 0.6e-6
+# clk edges this long after the close are drift, not the held tap being rounded
+LATE = 2e-6
+STAGES = 7
 
-DECK = """ring_hold: {hold_ms:g} ms hold of itd_ring at {corner}, {supply} V, {temp} C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice {corner}
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include {cells}/itd_ring.spice
-.include {cells}/itd_buf.spice
-.temp {temp}
-.param supply={supply} iring=1.5u
+DECK = """ring_hold {tag}
+.include {header}
+.include {netlist}
+.include {kit_cells}
 
-* supplies
-Vbias vdd_bias 0 {{supply}}
-Vring vdd_ring 0 {{supply}}
-Vbuf vdd_buf 0 {{supply}}
-Vlogic vdd_logic 0 {{supply}}
-.model sw_off sw vt=0.9 vh=0.1 ron=100 roff=1e13
-
-* enable
-Ven en_src 0 pwl(0 0 100n 0 101n {{supply}})
-Ren en_src en_a 1k
-Xen_buf en_a 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
+vdd vdd 0 {supply}
+ven en 0 pwl(0 0 100n 0 101n {supply})
+vtrim0 t0 0 {trim[0]}
+vtrim1 t1 0 {trim[1]}
+vtrim2 t2 0 {trim[2]}
+vtrim3 t3 0 {trim[3]}
+vtrim4 t4 0 {trim[4]}
 {copies}
-* held-node leakage, stage 3 forced high and stage 4 low with the gate closed
-Vgate_leak gate_leak 0 0
-Xring_leak gate_leak en vbn_leak vbp_leak tap_leak vdd_ring 0 itd_ring
-Vhigh xring_leak.n3 0 {{supply}}
-Vlow xring_leak.n4 0 0
-{bias_leak}
-* Gear integration: trapezoidal ringing on the long steps of the hold upsets the kit cells.
-.option method=gear
-
 .control
 set num_threads=1
-save tap_rise tap_fall clk_rise clk_fall gate_rise gate_fall vhigh#branch vlow#branch
-tran 1n {stop} 0 2u
-{measures}
+save {saves}
+tran 1n {stop:.6e} 0 50n
+wrdata {tag}.txt {saves}
+quit
 .endc
 .end
 """
 
 COPY = """
-* copy{s}: gate closed at {close_ns:.3f} ns, opened at {open_ns:.3f} ns
-Vgate{s} gate{s}_src 0 pwl(0 0 150n 0 151n {{supply}} {close_ns:.3f}n {{supply}} {close_end:.3f}n 0 {open_ns:.3f}n 0 {open_end:.3f}n {{supply}})
-Rgate{s} gate{s}_src gate{s}_a 1k
-Xgate{s}_buf gate{s}_a 0 0 vdd_logic vdd_logic gate{s} sky130_fd_sc_hd__buf_2
-{bias}
-Xring{s} gate{s} en vbn{s} vbp{s} tap{s} vdd_ring 0 itd_ring
-Xbuf{s} tap{s} en vbn{s} vbp{s} clk{s} vdd_buf 0 itd_buf
-Xload_inv{s} clk{s} 0 0 vdd_logic vdd_logic clk{s}_b sky130_fd_sc_hd__inv_1
-Xload_ff{s} clk{s} 0 vdd_logic 0 0 vdd_logic vdd_logic clk{s}_q sky130_fd_sc_hd__dfrtp_1
-"""
-
-BIAS = """Iring_n{s} vdd_bias vbn{s} pwl(0 0 100n 0 101n {{iring}})
-XDN{s} vbn{s} vbn{s} 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cbn{s} vbn{s} 0 200f
-Iring_p{s} vbp{s} 0 pwl(0 0 100n 0 101n {{iring}})
-XDP{s} vbp{s} vbp{s} vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cbp{s} vbp{s} vdd_bias 200f
-Sn{s} vbn{s} 0 0 en sw_off
-Sp{s} vbp{s} vdd_bias 0 en sw_off
-"""
-
-FIRST = """
-meas tran t_rise when v(tap_rise)={mid} rise=1 td={settle}
-meas tran t_fall when v(tap_rise)={mid} fall=1 td={settle}
-meas tran t_next when v(tap_rise)={mid} rise=2 td={settle}
-print t_rise t_fall t_next
-"""
-
-SECOND = """
-* leakage of the held nodes
-meas tran i_high avg vhigh#branch from={leak_from} to={leak_to}
-meas tran i_low avg vlow#branch from={leak_from} to={leak_to}
-let leak_high_pa = -i_high*1e12
-let leak_low_pa = i_low*1e12
-print leak_high_pa leak_low_pa
-"""
-
-RESUME = """
-* hold{s}
-meas tran t_close when v(gate{s})={mid} fall=1 td={settle}
-meas tran t_open when v(gate{s})={mid} rise=1 td={open_td}
-meas tran t_resume when v(tap{s})={mid} {after}=1 td=$&t_open
-meas tran t_edge when v(clk{s})={mid} cross=1 td={edge_td}
-meas tran v_end find v(tap{s}) at={end_at}
-let run_ns = ({close_run:.6e} + t_resume - t_open)*1e9
-let phase_error_stages = ({close_run:.6e} + t_resume - t_open - {half:.6e})/({period:.6e}/14)
-let clk_edge_in_hold = 0
-if t_edge < t_open
-  let clk_edge_in_hold = 1
-end
-echo hold{s}: tap $&v_end V before the opening
-print run_ns phase_error_stages clk_edge_in_hold
+* copy {name}
+iref_{name} vdd iref_{name} pwl(0 0 100n 0 101n 1u)
+vgate_{name} gate_{name}_src 0 pwl({gate})
+xgate_{name} gate_{name}_src 0 0 vdd vdd gate_{name} sky130_fd_sc_hd__buf_2
+xbias_{name} iref_{name} en t0 t1 t2 t3 t4 ib_a_{name} ib_b_{name} vbn_{name} vbp_{name} vdd 0 itd_bias
+xdiode_a_{name} ib_a_{name} ib_a_{name} 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_b_{name} ib_b_{name} ib_b_{name} 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xring_{name} gate_{name} en vbn_{name} vbp_{name} tap_{name} vdd 0 itd_ring
+xbuf_{name} tap_{name} en vbn_{name} vbp_{name} clk_{name} vdd 0 itd_buf
+xload_{name} clk_{name} 0 vdd 0 0 vdd vdd q_{name} sky130_fd_sc_hd__dfrtp_1
 """
 
 
-def simulate(tag, closes, stop, measures):
-    os.makedirs(RUN, exist_ok=True)
-    copies = ""
-    for s, close in closes.items():
-        copies += COPY.format(s=s, close_ns=close * 1e9, close_end=close * 1e9 + 1,
-                              open_ns=(close + HOLD) * 1e9, open_end=(close + HOLD) * 1e9 + 1,
-                              bias=BIAS.format(s=s))
-    deck = DECK.format(hold_ms=HOLD * 1e3, corner=CORNER, supply=SUPPLY, temp=TEMP, cells=CELLS,
-                       copies=copies, bias_leak=BIAS.format(s="_leak"), stop=stop, measures=measures)
-    path = os.path.join(RUN, tag + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=RUN)
-    return result.stdout
+def gate_wave(supply, close=None, reopen=None):
+    """PWL points of a gate opened at OPEN and, if given, closed and reopened."""
+    points = [(0, 0), (OPEN, 0), (OPEN + 1e-9, supply)]
+    if close is not None:
+        points += [(close, supply), (close + 1e-9, 0), (reopen, 0), (reopen + 1e-9, supply)]
+    return " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
 
 
-def value(text, name):
-    found = re.search(rf"^{name}\s*=\s*([-0-9.e+]+)", text, re.M)
-    if not found:
-        sys.exit(f"ring_hold: {name} not measured")
-    return float(found.group(1))
+def simulate(folder, tag, copies, stop, supply, header, netlist, kit_cells):
+    """One ngspice run of the named copies; returns {copy: {signal: (time, value)}}."""
+    trim = [supply * ((CODE >> bit) & 1) for bit in range(5)]
+    text = "".join(COPY.format(name=name, gate=gate) for name, gate in copies.items())
+    names = [f"{signal}_{name}" for name in copies for signal in ("gate", "tap", "clk")]
+    deck = folder / f"{tag}.sp"
+    deck.write_text(DECK.format(tag=tag, header=header, netlist=netlist, kit_cells=kit_cells, supply=supply,
+                                trim=trim, copies=text, saves=" ".join(f"v({n})" for n in names), stop=stop))
+    log = folder / f"{tag}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=3600)
+    logged = log.read_text()
+    if result.returncode != 0 or "Error" in logged or "error:" in logged:
+        raise MeasureError(f"ngspice failed in {deck}, see {log}")
+    data = read_wrdata(folder / f"{tag}.txt", names)
+    return {name: {signal: data[f"{signal}_{name}"] for signal in ("gate", "tap", "clk")} for name in copies}
+
+
+def free_run(tap, level):
+    """First rising, falling and next rising tap crossing after SETTLE."""
+    rises = crossings(*tap, level, "rise")
+    rises = rises[rises > SETTLE]
+    if len(rises) < 2:
+        raise MeasureError(f"free run: {len(rises)} rising tap crossings after {SETTLE:g} s, 2 needed")
+    falls = crossings(*tap, level, "fall")
+    falls = falls[falls > rises[0]]
+    if not len(falls) or falls[0] > rises[1]:
+        raise MeasureError("free run: no falling tap crossing inside the first period")
+    return rises[0], falls[0], rises[1]
+
+
+def held(copy, edge, gap, period, level):
+    """Figures of one held copy closed just past a tap crossing of the given edge."""
+    closes = crossings(*copy["gate"], level, "fall")
+    if len(closes) != 1:
+        raise MeasureError(f"{edge} copy: expected one gate close, found {len(closes)}")
+    close = closes[0]
+    reopens = crossings(*copy["gate"], level, "rise")
+    reopens = reopens[reopens > close]
+    if len(reopens) != 1:
+        raise MeasureError(f"{edge} copy: expected one gate reopening, found {len(reopens)}")
+    reopen = reopens[0]
+
+    before = crossings(*copy["tap"], level, edge)
+    before = before[before < close]
+    other = "fall" if edge == "rise" else "rise"
+    after = crossings(*copy["tap"], level, other)
+    after = after[after > reopen]
+    if not len(before) or not len(after):
+        raise MeasureError(f"{edge} copy: no tap crossing on both sides of the hold")
+    run = (close - before[-1]) + (after[0] - reopen)
+
+    edges = [t for kind in ("rise", "fall") for t in crossings(*copy["clk"], level, kind) if close < t < reopen]
+    return {
+        f"run_ns_{edge}": run * 1e9,
+        f"phase_error_stages_{edge}": (run - gap) / (period / (2 * STAGES)),
+        f"hold_edges_{edge}": len(edges),
+        f"last_edge_ns_{edge}": (max(edges) - close) * 1e9 if edges else 0.0,
+        f"late_edges_{edge}": sum(1 for t in edges if t > close + LATE),
+    }
+
+
+def figures(free, rise_copy, fall_copy, level):
+    """Figures of the hold bench from the free run and the two held copies."""
+    t_rise, t_fall, t_next = free_run(free["tap"], level)
+    period, half = t_next - t_rise, t_fall - t_rise
+    found = {"period_ns": period * 1e9, "half_ns": half * 1e9}
+    found.update(held(rise_copy, "rise", half, period, level))
+    found.update(held(fall_copy, "fall", period - half, period, level))
+    found["phase_error_stages"] = max(abs(found["phase_error_stages_rise"]), abs(found["phase_error_stages_fall"]))
+    found["late_edges"] = found["late_edges_rise"] + found["late_edges_fall"]
+    return found
 
 
 def main():
-    mid = SUPPLY / 2
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"])
+        kit_cells = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+        level = supply / 2
+        run = dict(supply=supply, header=header, netlist=netlist, kit_cells=kit_cells)
 
-    # free-running pass for the tap crossings
-    late = 1.0
-    text = simulate("crossings", {"_rise": late, "_fall": late}, "2.2u",
-                    FIRST.format(mid=mid, settle=f"{T_SETTLE*1e9:.0f}n"))
-    t_rise, t_fall, t_next = (value(text, n) for n in ("t_rise", "t_fall", "t_next"))
-    period = t_next - t_rise
-    half = t_fall - t_rise
+        # free run for the tap crossings
+        free = simulate(folder, "free", {"free": gate_wave(supply)}, SETTLE + 0.5e-6, **run)["free"]
+        t_rise, t_fall, _ = free_run(free["tap"], level)
 
-    # hold pass, each copy closed LAG after its crossing
-    closes = {"_rise": t_rise + LAG, "_fall": t_fall + LAG}
-    measures = SECOND.format(leak_from=f"{(T_SETTLE + HOLD - 100e-6)*1e6:.3f}u",
-                             leak_to=f"{(T_SETTLE + HOLD)*1e6:.3f}u")
-    for s, after, crossing in (("_rise", "fall", t_rise), ("_fall", "rise", t_fall)):
-        close = closes[s]
-        gap = half if s == "_rise" else period - half
-        measures += RESUME.format(s=s, mid=mid, after=after, settle=f"{T_SETTLE*1e9:.0f}n",
-                                  open_td=f"{(close + HOLD - 20e-9)*1e9:.3f}n",
-                                  edge_td=f"{(close + 10e-9)*1e9:.3f}n",
-                                  end_at=f"{(close + HOLD - 10e-9)*1e9:.3f}n",
-                                  close_run=close - crossing, half=gap, period=period)
-    stop = f"{(max(closes.values()) + HOLD + 0.6e-6)*1e6:.3f}u"
-    text = simulate("hold", closes, stop, measures)
-
-    print(f"period_ns = {period*1e9:.2f}")
-    print(f"half_ns = {half*1e9:.2f}")
-    for line in text.splitlines():
-        if re.match(r"^(leak_|run_ns|phase_error|clk_edge|hold_)", line):
-            print(line)
+        # Both copies are closed LAG past their crossing. Each has its own bias, so the two
+        # rings run exactly as the free one did up to their close.
+        closes = {"rise": t_rise + LAG, "fall": t_fall + LAG}
+        copies = {name: gate_wave(supply, close, close + HOLD) for name, close in closes.items()}
+        stop = max(closes.values()) + HOLD + AFTER
+        copied = simulate(folder, "hold", copies, stop, **run)
+        print_figures(figures(free, copied["rise"], copied["fall"], level))
+    except (KeyError, ValueError, OSError, MeasureError, subprocess.SubprocessError) as error:
+        print(f"ring_hold: {error!r}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -17,13 +17,16 @@ outputs differ for 20 us twice a period, so one period reads 2 x 20 us x 8 MHz =
                                                             halt (counter)+         v
  iref, en, trim0..4 --[itd_bias]-- vbn, vbp ----------------------------->[itd_ring]--[itd_buf]-- clk
                                  -- ib_a, ib_b --> comparator tails                   |
-                                                                   gate --[delay x4]--+-- idle --> counter
+                                                        gate --[itd_idle hold timer]--+-- idle --> counter
 
  clk, cmp_a, cmp_b, window_d, idle, strobe, rst_n --[itd_counter]--> count[11:0], overflow, halt
 ```
 
 The analog blocks are hand-written SPICE on the kit's devices in `cells/`, one block a file, and
 the glue between them is kit standard cells at transistor level in `cells/itd_frontend.spice`.
+The ring, the bias with its common-centroid trim array, the buffer and the hold timer are drawn
+with gdstk (`layout/`), one short script a block, and pass Magic DRC, netgen LVS and extraction
+through signoff's own checks. The comparators stay schematic.
 The counter is synthesisable SystemVerilog (`rtl/itd_counter.sv`) that runs inside ngspice
 through d_cosim on Icarus.
 
@@ -55,12 +58,27 @@ reads the settled frequency within 0.1 percent of a 0.2 ns run with the same edg
 where the first cut's fixed 10 ns limit had missed the gated row by 9 counts. The convergence run
 and its table are in `doc/convergence.rst`.
 
-The first cut's own blocks measure as follows on their block testbenches in `benches/blocks/`
-(typical unless named), which still carry the first cut's fixed step limits and were not rerun
-on the settings above: comparator hysteresis 14.5 mV (11.3 mV at fast_hot), threshold sigma
-1.0 mV over 30 mismatch samples, 1.5 uA a comparator; ring 7.97 MHz at 1.5 uA before the
-capacitors were trimmed, 2.8 uA with its buffer running and 1.3 nA held; buffer clk edges
-0.82 ns; bias 1.50 uA at code 12 with codes spanning 0.800 to 1.317 of it.
+The block testbenches in `benches/blocks/` reach the kit through `signoff sim` and feed every
+block from the bias block, not from ideal sources. `make corners` runs them at the three corners
+and at the crossings and writes their figures to `doc/corners.rst`.
+
+## Layout
+
+Each drawn block has its own configuration in `signoff/` of kind analog, which checks DRC (the
+kit's KLayout deck and Magic's full rules), LVS and extraction, and holds one row on that block
+alone at the three corners. The system configuration `signoff/itd.toml` simulates the drawn ring,
+buffer and hold timer from their extracted netlists. The bias is simulated there from its
+schematic, because its extracted netlist, with every unit and finger as its own device, doubled
+the CPU time of every system testbench (listed in `signoff/pending`).
+
+| Block | Size (um) | Drawing | Own row |
+|---|---|---|---|
+| itd_ring | 48.9 x 35.2 | one stage cell placed seven times in two folded columns, every ring link 5.04 um | code-12 frequency inside the band the trim can reach, 6.2 to 9.9 MHz |
+| itd_bias | 114.7 x 122.4 | 7 x 17 common-centroid array of mirror units in a ring of 52 dummies, group switches and cascodes beside it | code-12 ring current, 1.04 to 2.17 uA |
+| itd_buf | 12.7 x 7.1 | input inverter, Schmitt trigger and squaring chain in one row pair | tap-to-clk delay, at most 40 ns |
+| itd_idle | 17.8 x 11.3 | timer capacitor as two fingers beside the squaring inverters | hold time, at least 300 ns |
+
+The plots are `doc/layout_itd_*.png`, made by `layout/plot.py` from the built GDS.
 
 ## Tools
 
@@ -80,11 +98,19 @@ make typ ITD=20u F=5k    # count of one period with channel A leading, main test
 make test                # unit tests, the counter's cases, and signoff run on every configuration
 ```
 
-`make typ` prints the count only, 320 for the defaults at typical (0.15 counts from 2 x ITD
-times the settled frequency). It takes about 11 minutes, the two channel orders and the
-gate-open reference running side by side. The testbench keeps the start-up window and the two
-counted windows apart for ITD up to 90 us. A negative ITD is not placed correctly yet (listed in
-`signoff/pending`).
+`make typ` prints the count only, 320 for the defaults at typical, and prints it whatever the
+row's verdict, which belongs to `signoff run`. The testbench places its strobes from the tone
+period, so both counted windows fall inside the counted period for an ITD of either sign up to
+90 us at 5 kHz and 120 us at 1 kHz and 2 kHz (`main_run.placement`, covered by pytest). It takes
+about 12 minutes, the two channel orders and the gate-open reference running side by side.
+
+Four more targets run outside CI and record what they find:
+
+```
+make layout     # gdstk drawings, then DRC, LVS and extraction of each drawn block through signoff
+make corners    # block testbenches at the three corners and the crossings, into doc/corners.rst
+make mc         # trim law under mismatch, 30 fixed-seed samples (doc/trim_mismatch.rst)
+```
 
 `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables and the ring into
 stage-delay tables under `build/tables`, and `sizing/size.py` prints the first-cut sizes and
@@ -104,24 +130,25 @@ after it did (about 22 minutes, recorded under DR7 in `doc/design_review.rst`).
 |---|---|---|
 | in_a, in_b | input | channel signals, 1 Vpp about 0.9 V, from 10 kOhm sources |
 | vref | input | 0.9 V reference, the comparators' common mode (low impedance, shared by both) |
-| iref | input | 1.0 uA reference current, sunk by the IP and drawn from its supply |
+| iref | input | 1.0 uA reference current into the pin; the pin sits at 0.61 V typical, 0.67 V slow_cold and 0.55 V fast_hot (bias testbench, schematic) |
 | en | input | enable, active high; low stops every static current |
 | trim0 to trim4 | input | ring current trim code, binary weighted, static; code 12 is typical |
 | halt | input | from the counter: stops the ring while the accumulator is saturated |
 | cmp_a, cmp_b | output | comparator outputs, full swing |
 | window_d | output | cmp_a XOR cmp_b after one delay gate |
-| idle | output | high once the ring's gate has been low for four delay gates |
-| clk | output | shaped ring clock into sky130_fd_sc_hd |
+| idle | output | high once the ring's gate has been low for the hold timer's delay (0.7 to 1.3 us) and the window is closed |
+| clk | output | shaped, inverted ring tap into sky130_fd_sc_hd |
 | vdd, vss | supply | 1.62 V to 1.98 V, -20 C to 85 C |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | itd_comp, itd_ring, itd_buf, itd_bias and the top level itd_frontend |
+| `cells/` | itd_comp, itd_ring, itd_buf, itd_bias, itd_idle and the top level itd_frontend |
+| `layout/` | the gdstk primitives (`sky130.py`), one drawing script a block, and the plot script |
 | `rtl/` | the counter |
 | `benches/` | the sign-off testbenches, their post scripts and measurement code; `blocks/` holds each block's own testbenches |
 | `sizing/` | table sweeps and the sizing script |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests, `cases/` (the counter's sequences) |
-| `doc/` | design review table and design failures |
+| `signoff/` | the system configuration, one configuration a drawn block, the locked limits and the pending list |
+| `tests/` | unit tests, `cases/` (the counter's sequences), `faults/` (planted bugs) |
+| `doc/` | design review table, design failures, convergence, trim mismatch, corners and the layout plots |
