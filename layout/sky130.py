@@ -6,6 +6,8 @@ Units are um. Rule names follow the kit's rule manual; the values are those of t
 
 from dataclasses import dataclass
 
+import math
+
 import gdstk
 
 GRID = 0.005
@@ -257,4 +259,7 @@ def _square(cell, layer, x, y, size):
 
 
 def _pad(cell, layer, x, y, half_x, half_y):
-    box(cell, layer, x - half_x, y - half_y, x + half_x, y + half_y)
+    # Snapped outwards, so a cut whose centre falls between grid points keeps its enclosure.
+    low = lambda value: round(math.floor(value / GRID + 1e-6) * GRID, 3)
+    high = lambda value: round(math.ceil(value / GRID - 1e-6) * GRID, 3)
+    box(cell, layer, low(x - half_x), low(y - half_y), high(x + half_x), high(y + half_y))
