@@ -195,7 +195,9 @@ settings. Each finding came with a failing case.
        middle of the gap. ``make typ`` prints the count whatever the row's verdict.
      - pytest of the placement (both signs and orders, 1 to 120 us at 1, 2 and 5 kHz);
        ``make typ`` at both signs
-     - Fixed. See the README for the ``make typ`` runs at both signs.
+     - Fixed. ``make typ ITD=-30u F=5k`` printed -480 (B leading +480, 479.86 expected from the
+       settled 7.998 MHz, count error 0.14, schematic bias and comparators with the drawn ring,
+       buffer and hold timer, 2026-12-21).
    * - DR14
      - ``idle`` rises a few ns after the gate falls, while the buffer's last clk edge comes 23 to
        34 ns after the tap crossing, so a strobe near a window's end can copy a changing count.
