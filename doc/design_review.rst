@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan. Each finding below came with a failing case. The table gives the fix that the first cut
 carries and the testbench or run that covers it. "Schematic" figures are ngspice runs of the
-hand-written cells with estimated wire loads. Nothing is drawn or extracted yet. Figures dated
-2026-12-21 come from testbenches on the transient settings of ``doc/convergence.rst``.
+hand-written cells; "drawn" figures simulate the ring, buffer and hold timer from their
+extracted layouts. Figures dated 2026-12-21 come from testbenches on the transient settings of
+``doc/convergence.rst``.
 
 Findings of the first review
 ----------------------------
@@ -207,9 +208,10 @@ settings. Each finding came with a failing case.
        while idle. The idle testbench found clk edges up to 206 ns after the gate's fall
        (typical), from the keepers rounding a held tap across the buffer's threshold.
      - idle testbench (ten closing phases, row idle_order at slow_cold); review_cases
-     - Fixed on the schematic. idle rises 771, 974 and 1066 ns after the gate's fall at
-       slow_cold, typical and fast_hot, 661, 769 and 984 ns after the last clk edge
-       (``signoff sim signoff/itd.toml idle``, 2026-12-21). The counter's ten cases pass.
+     - Fixed. In the CI run of 2026-12-21 (slow_cold, drawn ring, buffer and timer) idle rose
+       853 ns after the gate's fall and 844 ns after the last clk edge, with no clk edge while
+       idle. ``make corners`` records the other corners and the crossings
+       (``doc/corners.rst``, schematic). The counter's ten cases pass.
    * - DR15
      - Enable dropped inside a window leaves a ring node between the rails and its keeper's
        sense inverter conducting.
@@ -219,9 +221,9 @@ settings. Each finding came with a failing case.
        seven stages are one subcircuit with the same devices.
      - standby testbench, which now drops en inside an open window and prints every node's
        distance from its rail
-     - Fixed on the schematic: 155 nA at fast_hot with every node within 0.01 mV of its rail,
-       where the first cut's ring drew 7.2 uA with nodes up to 614 mV from a rail (``signoff
-       sim signoff/itd.toml standby --corner fast_hot``, 2026-12-21).
+     - Fixed: 152 nA at fast_hot with every node within 0.01 mV of its rail in the CI run of
+       2026-12-21 (drawn ring), where the first cut's ring drew 7.2 uA with nodes up to 614 mV
+       from a rail (``signoff sim signoff/itd.toml standby --corner fast_hot``, schematic).
    * - DR16
      - The trim units match worse than the cell says, and groups written with ``m`` share one
        mismatch draw.

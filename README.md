@@ -32,25 +32,39 @@ through d_cosim on Icarus.
 
 ## Results
 
-Every figure below is from ngspice on the schematic: the hand-written cells with estimated wire
-loads and the kit's standard cells at transistor level. Nothing is drawn or extracted yet, and
-the real-number model is not built. The main function at typical comes from a
-`make typ ITD=20u F=5k` run, and every other figure from `signoff sim signoff/itd.toml BENCH`
-runs of each bench at its corners, all on the same cells on 2026-12-21.
+The figures below come from the whole `signoff run` of each configuration in a CI run on a clean
+clone on 2026-12-21. In the system rows the ring, the buffer and the hold timer are simulated
+from their extracted layouts, and the comparators, the bias and the kit cells from their
+schematics, so signoff reports those rows as met on the schematic. The bias is judged extracted
+in its own configuration. The real-number model is not built.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Main function, typical (count error over one period) | at most 2 counts | 0.15 counts: 320 and -320 against 319.85 expected from the settled 7.996 MHz | met |
-| Main function, every corner | at most 2 counts | 0.15 typical, 0.28 slow_cold, 0.34 fast_hot | met |
-| Supply current with the 5 kHz tones, iref included | at most 40 uA | 12.1 uA, typical | met |
-| Gated count, ten 4 us gates | at most 1.5 counts | 0.14 typical, 0.76 slow_cold, 0.34 fast_hot | met on the schematic, not yet extracted |
-| Gate resumption, worst of ten hold phases | at most 20 ns | 14.8 typical, 9.5 slow_cold, 13.3 fast_hot ns | met on the schematic, not yet extracted |
-| Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 8.00 (code 12), 7.97 (code 16), 8.02 (code 9) at typical, slow_cold, fast_hot | met on the schematic, not yet extracted |
-| Drift from the trimmed value | at most 20 % | 15.4 %, fast_hot at 1.98 V and 85 C (12.7 typical, 8.1 slow_cold) | met on the schematic, not yet extracted |
-| Skew sigma at 1 kHz, 30 mismatch samples | at most 1.0 us | 0.52 us, typical | met |
-| Standby with en low at 85 C (stretch) | at most 200 nA | 146 nA, fast_hot (counter not included) | met |
+| Main function, typical (count error over one period) | at most 2 counts | 0.09 counts: 320 and -320 against 319.91 expected from the settled 7.998 MHz | met |
+| Main function, every corner | at most 2 counts | 0.09 typical, 0.04 slow_cold, 0.46 fast_hot | met |
+| Supply current with the 5 kHz tones, iref included | at most 40 uA | 12.6 uA, typical | met |
+| Gated count, ten 4 us gates | at most 1.5 counts | 0.09 typical, 1.03 slow_cold, 0.46 fast_hot | met, drawn ring and buffer, bias schematic |
+| Gate resumption, worst of ten hold phases | at most 20 ns | 11.3 typical, 13.3 slow_cold, 10.8 fast_hot ns | met, drawn ring and buffer, bias schematic |
+| Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 7.998 (code 12), 8.051 (code 20), 8.009 (code 7) at typical, slow_cold, fast_hot | met, drawn ring and buffer, bias schematic |
+| Drift from the trimmed value | at most 20 % | 13.8 %, fast_hot at 1.98 V and 85 C (10.1 typical, 12.4 slow_cold) | met, drawn ring and buffer, bias schematic |
+| Skew sigma at 1 kHz, 30 mismatch samples | at most 1.0 us | 0.48 us, typical | met |
+| Standby with en dropped inside a window, 85 C (stretch) | at most 200 nA | 152 nA, fast_hot (counter not included) | met |
+| idle after the last clk edge (project row) | at least 100 ns | 844 ns, slow_cold | met |
+| Counter cases (project row) | 0 failures | 0 of 10 | met |
 | Model agreement, logic bench and reset, flow slack and routing | | not built | pending |
 | RMS delay error, model (stretch) | at most 0.3 us | not built | pending |
+
+The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot:
+
+| Block | Row | Limit | Figures |
+|---|---|---|---|
+| itd_ring | code-12 frequency, bias and buffer schematic | 6.2 to 9.9 MHz | 8.02, 6.42, 7.58 MHz |
+| itd_bias | code-12 ring current | 1.04 to 2.17 uA | 1.512, 1.216, 1.876 uA |
+| itd_buf | tap-to-clk delay, slower edge | at most 40 ns | 13.5, 15.5, 15.6 ns |
+| itd_idle | hold time after the gate falls | at least 300 ns | 1022, 737, 1318 ns |
+
+`make typ ITD=20u F=5k` is the typical main run above and prints 320. `make typ ITD=-30u F=5k`
+printed -480 (B leading +480, 479.86 expected, count error 0.14).
 
 Every testbench that holds the ring runs with `reltol=1e-4 trtol=1` (the `[spice]` options of
 `signoff/itd.toml`) and a 50 ns step cap. The gated testbench at slow_cold on these settings
@@ -60,7 +74,10 @@ and its table are in `doc/convergence.rst`.
 
 The block testbenches in `benches/blocks/` reach the kit through `signoff sim` and feed every
 block from the bias block, not from ideal sources. `make corners` runs them at the three corners
-and at the crossings and writes their figures to `doc/corners.rst`.
+and at the crossings and writes their figures to `doc/corners.rst`. In its run of 2026-12-21
+every block worked at all six corners on its schematic. idle rose 689 to 1245 ns after the
+gate's fall and at least 688 ns after the last clk edge, and the bias gave 1.22 to 1.89 uA at
+code 12, inside the trim's reach.
 
 ## Layout
 
