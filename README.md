@@ -32,18 +32,19 @@ through d_cosim on Icarus.
 
 ## Results
 
-The figures below come from the whole `signoff run` of each configuration in a CI run on a clean
-clone on 2026-12-21. In the system rows the ring, the buffer and the hold timer are simulated
+The figures below come from the whole `signoff run` of each configuration in the CI run of
+207b8b8 on a clean clone on 2026-12-21 (exit 0, 36.7 minutes, 256.9 CPU core-minutes, over
+the 180 that CI should stay under). In the system rows the ring, the buffer and the hold timer are simulated
 from their extracted layouts, and the comparators, the bias and the kit cells from their
 schematics, so signoff reports those rows as met on the schematic. The bias is judged extracted
 in its own configuration. The real-number model is not built.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Main function, typical (count error over one period) | at most 2 counts | 0.09 counts: 320 and -320 against 319.91 expected from the settled 7.998 MHz | met |
-| Main function, every corner | at most 2 counts | 0.09 typical, 0.04 slow_cold, 0.46 fast_hot | met |
+| Main function, typical (count error over one period) | at most 2 counts | 0.12 counts: 320 and -320 against 319.88 expected from the settled 7.997 MHz | met |
+| Main function, every corner | at most 2 counts | 0.12 typical, 0.03 slow_cold, 0.47 fast_hot | met |
 | Supply current with the 5 kHz tones, iref included | at most 40 uA | 12.6 uA, typical | met |
-| Gated count, ten 4 us gates | at most 1.5 counts | 0.09 typical, 1.03 slow_cold, 0.46 fast_hot | met, drawn ring and buffer, bias schematic |
+| Gated count, ten 4 us gates | at most 1.5 counts | 0.10 typical, 1.02 slow_cold, 0.47 fast_hot | met, drawn ring and buffer, bias schematic |
 | Gate resumption, worst of ten hold phases | at most 20 ns | 11.3 typical, 13.3 slow_cold, 10.8 fast_hot ns | met, drawn ring and buffer, bias schematic |
 | Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 7.998 (code 12), 8.051 (code 20), 8.009 (code 7) at typical, slow_cold, fast_hot | met, drawn ring and buffer, bias schematic |
 | Drift from the trimmed value | at most 20 % | 13.8 %, fast_hot at 1.98 V and 85 C (10.1 typical, 12.4 slow_cold) | met, drawn ring and buffer, bias schematic |
