@@ -204,15 +204,7 @@ def turned_mos(cell, kind, width, lengths, y0, head_at=None):
 
 def vias_on_track(cell, xs, y):
     """met1 to met2 vias along one track; same-net vias closer than a pad share one, near pads are bridged."""
-    kept = []
-    for x in sorted(xs):
-        if kept and x - kept[-1] < VIA_PAD:
-            continue
-        kept.append(x)
-        kit.via(cell, x, y, "met1", "met2")
-    for first, second in zip(kept, kept[1:]):
-        if second - first < VIA_PAD + kit.RULE["met2.space"]:
-            kit.box(cell, "met2", first, y - 0.13, second, y + 0.13)
+    kit.track_vias(cell, y, xs, VIA_PAD)
 
 
 def up_to_grid(value, step=0.01):

@@ -116,15 +116,7 @@ def draw():
     # tracks; vias of one net closer than a pad share one, and near pads are bridged
     for net, xs in vias.items():
         y = track_y[net]
-        kept = []
-        for x in sorted(xs):
-            if kept and x - kept[-1] < VIA_PAD:
-                continue
-            kept.append(x)
-            kit.via(cell, x, y, "met1", "met2")
-        for first, second in zip(kept, kept[1:]):
-            if second - first < VIA_PAD + kit.RULE["met2.space"]:
-                kit.box(cell, "met2", first, y - 0.13, second, y + 0.13)
+        kit.track_vias(cell, y, xs, VIA_PAD)
         kit.wire(cell, "met2", [(min(xs), y), (max(xs), y)], TRACK)
 
     # labels

@@ -251,15 +251,7 @@ def draw_stage():
     _check(stubs, ends, track_y)
     for net, xs in vias.items():
         y = track_y[net]
-        kept = []
-        for x in sorted(set(xs)):
-            if kept and x - kept[-1] < VIA_PAD:
-                continue
-            kept.append(x)
-            kit.via(cell, x, y, "met1", "met2")
-        for first, second in zip(kept, kept[1:]):
-            if second - first < VIA_PAD + kit.RULE["met2.space"]:
-                kit.box(cell, "met2", first, y - 0.13, second, y + 0.13)
+        kit.track_vias(cell, y, xs, VIA_PAD)
         if net in line_x:
             kit.via(cell, line_x[net], y, "met2", "met3")
         kit.wire(cell, "met2", [(min(ends[net]), y), (max(ends[net]), y)], TRACK)
@@ -363,15 +355,7 @@ def draw_logic(width):
     _check(stubs, {net: xs for net, xs in vias.items() if xs}, track_y)
     for net, xs in vias.items():
         y = track_y[net]
-        kept = []
-        for x in sorted(xs):
-            if kept and x - kept[-1] < VIA_PAD:
-                continue
-            kept.append(x)
-            kit.via(cell, x, y, "met1", "met2")
-        for first, second in zip(kept, kept[1:]):
-            if second - first < VIA_PAD + kit.RULE["met2.space"]:
-                kit.box(cell, "met2", first, y - 0.13, second, y + 0.13)
+        kit.track_vias(cell, y, xs, VIA_PAD)
         kit.wire(cell, "met2", [(0.0, y), (width, y)], TRACK)
     kit.finish(cell)
     mend_cuts(cell)

@@ -258,6 +258,20 @@ def _square(cell, layer, x, y, size):
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def track_vias(cell, y, xs, pad):
+    """met1-met2 vias at xs on a track at y; vias closer than a pad share one, near pads are bridged."""
+    kept = []
+    for x in sorted(xs):
+        if kept and x - kept[-1] < pad:
+            continue
+        kept.append(x)
+        via(cell, x, y, "met1", "met2")
+    for first, second in zip(kept, kept[1:]):
+        if second - first < pad + RULE["met2.space"]:
+            box(cell, "met2", first, y - 0.13, second, y + 0.13)
+    return kept
+
+
 def _pad(cell, layer, x, y, half_x, half_y):
     # Snapped outwards, so a cut whose centre falls between grid points keeps its enclosure.
     low = lambda value: round(math.floor(value / GRID + 1e-6) * GRID, 3)
