@@ -8,6 +8,8 @@ F ?= 5k
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := itd_buf itd_idle itd_ring itd_bias
 GDS := $(DRAWN:%=build/gds/%.gds)
+# the drawn bias with its parallel fingers and units merged, for the system testbenches
+MERGED := build/extracted/itd_bias.merged.spice
 
 .PHONY: all rtl tables typ corners mc layout test clean
 
@@ -39,16 +41,21 @@ mc:
 	signoff run benches/mc.toml -j 2 --out build/mc
 
 # drawn blocks: gdstk, then Magic DRC, netgen LVS and extraction through signoff
-layout: $(GDS) $(DRAWN:%=doc/layout_%.png)
+layout: $(GDS) $(MERGED) $(DRAWN:%=doc/layout_%.png)
 	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs,pex; done
 
-build/gds/%.gds: layout/%.py layout/sky130.py
+build/gds/%.gds: layout/%.py layout/sky130.py cells/%.spice
 	$(PYTHON) $<
+
+# Magic's netlist of the drawn bias (signoff extract), then its parallel devices merged
+$(MERGED): build/gds/itd_bias.gds layout/merge_parallel.py signoff/itd_bias.toml
+	signoff extract signoff/itd_bias.toml itd_bias
+	$(PYTHON) layout/merge_parallel.py build/extracted/itd_bias.spice $@
 
 doc/layout_%.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
-test: rtl $(GDS)
+test: rtl $(GDS) $(MERGED)
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
 

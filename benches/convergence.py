@@ -13,6 +13,7 @@ import shutil
 import subprocess
 import sys
 import time as clock
+import tomllib
 
 import numpy as np
 
@@ -34,6 +35,16 @@ SETTINGS = {
     "gear_reltol_1e-4_cap_50n": (".option reltol=1e-4 method=gear", ".tran 1n 58u 0 50n"),
     "reltol_1e-4_trtol_1_cap_50n": (".option reltol=1e-4 trtol=1", ".tran 1n 58u 0 50n"),
     "reltol_5e-5_trtol_1_cap_50n": (".option reltol=5e-5 trtol=1", ".tran 1n 58u 0 50n"),
+    "reltol_2e-4_trtol_1_cap_50n": (".option reltol=2e-4 trtol=1", ".tran 1n 58u 0 50n"),
+    "reltol_5e-4_trtol_1_cap_50n": (".option reltol=5e-4 trtol=1", ".tran 1n 58u 0 50n"),
+    "reltol_1e-3_trtol_1_cap_50n": (".option reltol=1e-3 trtol=1", ".tran 1n 58u 0 50n"),
+    "klu_reltol_1e-4_trtol_1_cap_50n": (".option klu reltol=1e-4 trtol=1", ".tran 1n 58u 0 50n"),
+    "klu_reltol_5e-5_trtol_1_cap_50n": (".option klu reltol=5e-5 trtol=1", ".tran 1n 58u 0 50n"),
+    "klu_reltol_2e-4_trtol_1_cap_50n": (".option klu reltol=2e-4 trtol=1", ".tran 1n 58u 0 50n"),
+    "klu_reltol_5e-4_trtol_1_cap_50n": (".option klu reltol=5e-4 trtol=1", ".tran 1n 58u 0 50n"),
+    "klu_reltol_1e-3_trtol_1_cap_50n": (".option klu reltol=1e-3 trtol=1", ".tran 1n 58u 0 50n"),
+    "bypass_reltol_1e-4_trtol_1_cap_50n": (".option bypass=1 reltol=1e-4 trtol=1", ".tran 1n 58u 0 50n"),
+    "bypass_reltol_2e-4_trtol_1_cap_50n": (".option bypass=1 reltol=2e-4 trtol=1", ".tran 1n 58u 0 50n"),
 }
 
 
@@ -66,8 +77,8 @@ def newton_per_point(log_text):
 
 def variant(base_deck, options, tran):
     """The deck with one setting; the project's own step options are taken out of its header."""
-    lines = [re.sub(r"\s(reltol|trtol|method)=\S+", "", line) if line.lower().startswith(".option") else line
-             for line in base_deck.splitlines()]
+    lines = [re.sub(r"\s(?:(?:reltol|trtol|method|bypass)=\S+|klu|sparse)(?=\s|$)", "", line)
+             if line.lower().startswith(".option") else line for line in base_deck.splitlines()]
     trans = [index for index, line in enumerate(lines) if line.lower().startswith(".tran")]
     if len(trans) != 1:
         raise MeasureError(f"expected one .tran line in the deck, found {len(trans)}")
@@ -128,6 +139,13 @@ def summary(folder, cpu):
     }
 
 
+def views(config=ROOT / "signoff" / "itd.toml"):
+    """Which cells the bench simulates from their extracted layouts, as signoff/itd.toml says."""
+    cells = tomllib.loads(config.read_text()).get("cell", [])
+    drawn = sorted(cell["name"] for cell in cells if "layout" in cell)
+    return (", ".join(drawn) + " extracted, the rest schematic") if drawn else "schematic"
+
+
 def table(rows, reference):
     ref = rows[reference]
     lines = [".. list-table::", "   :header-rows: 1", "",
@@ -175,7 +193,7 @@ def main():
         shutil.copy(out / "signoff" / "spice" / ".spiceinit", base / ".spiceinit")
         cpu = run_all(base, out, labels, args.jobs)
         rows = {label: summary(out / label, cpu[label]) for label in labels}
-        print(f"Gated bench at {args.corner}, schematic, code 12 "
+        print(f"Gated bench at {args.corner}, {views()}, code 12 "
               f"({len(labels)} runs, {(clock.time() - started) / 60:.0f} minutes of wall time)\n")
         print(table(rows, args.reference))
         for label, row in rows.items():

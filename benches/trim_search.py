@@ -1,7 +1,12 @@
 """Trim search and drift: the ring's code for 8.00 MHz at 1.8 V and 27 C, and its frequency elsewhere.
 
-Codes 0 and 31 give the linear law, and only the predicted code and its neighbour on the other
-side of the target are simulated, each for 2 us from en (the bias settles in 1.3 us) and 16 periods.
+The search starts at code 12, the design centre, and brackets the target between two adjacent
+codes. Its first guess takes the frequency as proportional to the ring current, which is 48 units
+plus one unit a code; once two codes are known it interpolates between the nearest two. Drift
+then runs the best code once at the corner's supply and temperature.
+
+In each run the gate stays shut until the bias has settled (1.3 us after en), so the ring does
+not run through the settling; the frequency is taken over 16 periods from 2 us.
 """
 
 import argparse
@@ -15,23 +20,59 @@ from measure import MeasureError, frequency, print_figures, read_wrdata
 TARGET_HZ = 8.0e6
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
+GATE_OPEN = 1.3e-6
 SETTLE = 2.0e-6
 PERIODS = 16
 STOP = 5.0e-6
 CODES = range(32)
+START_CODE = 12
+BASE_UNITS = 48
+MAX_RUNS = 8
 
 
-def predict_code(freq_0, freq_31, target=TARGET_HZ):
-    """Code whose frequency the linear law puts nearest the target, and its neighbour."""
-    if not freq_31 > freq_0 > 0:
-        raise MeasureError(f"trim law not rising: {freq_0:g} Hz at code 0, {freq_31:g} Hz at code 31")
-    slope = (freq_31 - freq_0) / 31
-    exact = (target - freq_0) / slope
-    code = min(max(int(round(exact)), 0), 31)
-    neighbour = code + 1 if exact > code else code - 1
-    if neighbour < 0 or neighbour > 31:
-        neighbour = code - 1 if code == 31 else code + 1
-    return code, neighbour
+def guess(measured, target=TARGET_HZ):
+    """Fractional code expected to give the target, from the simulated codes.
+
+    One code: frequency proportional to the ring current, BASE_UNITS + code units. Two or more:
+    the straight line through the two codes nearest the target in frequency.
+    """
+    if not measured:
+        raise MeasureError("no code simulated")
+    nearest = sorted(measured, key=lambda code: (abs(measured[code] - target), code))
+    if len(nearest) == 1:
+        code = nearest[0]
+        if measured[code] <= 0:
+            raise MeasureError(f"no oscillation at code {code}")
+        return target * (BASE_UNITS + code) / measured[code] - BASE_UNITS
+    first, second = sorted(nearest[:2])
+    slope = (measured[second] - measured[first]) / (second - first)
+    if slope <= 0:
+        raise MeasureError(f"trim law not rising: {measured[first]:g} Hz at code {first}, "
+                           f"{measured[second]:g} Hz at code {second}")
+    return first + (target - measured[first]) / slope
+
+
+def next_codes(measured, target=TARGET_HZ):
+    """Codes to simulate next; none once two adjacent codes bracket the target, or an end code passes it.
+
+    The guess is rounded into the open interval between the nearest codes below and above the
+    target, and the code on the guess's other side is taken with it where that is still inside,
+    so that a good guess brackets the target at once.
+    """
+    codes = sorted(measured)
+    for lower, upper in zip(codes, codes[1:]):
+        if measured[upper] <= measured[lower]:
+            raise MeasureError(f"trim law not rising: {measured[lower]:g} Hz at code {lower}, "
+                               f"{measured[upper]:g} Hz at code {upper}")
+    below = [code for code in codes if measured[code] <= target]
+    above = [code for code in codes if measured[code] >= target]
+    low, high = (max(below) if below else -1), (min(above) if above else 32)
+    if high - low <= 1 or (not below and high == 0) or (not above and low == 31):
+        return []
+    exact = guess(measured, target)
+    code = int(round(min(max(exact, low + 1), high - 1)))
+    other = code + 1 if exact > code else code - 1
+    return [c for c in (code, other) if low < c < high]
 
 
 def best_code(measured, target=TARGET_HZ):
@@ -61,7 +102,8 @@ vtrim4 t4 0 {{supply*(floor(code/16)%2)}}
 xbias iref en t0 t1 t2 t3 t4 ib_a ib_b vbn vbp vdd 0 itd_bias
 xdiode_a ib_a ib_a 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_b ib_b ib_b 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xring en en vbn vbp tap vdd 0 itd_ring
+vgate gate 0 pwl(0 0 {GATE_OPEN:g} 0 {GATE_OPEN + 1e-9:g} {{supply}})
+xring gate en vbn vbp tap vdd 0 itd_ring
 xbuf tap en vbn vbp clk vdd 0 itd_buf
 xload clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
 """
@@ -94,20 +136,24 @@ def session(folder, name, runs, header, netlist, kit_cells):
 
 def search(folder, header, netlist, kit_cells, point=None):
     """Best code at 1.8 V and 27 C, its frequency there and, if asked, at point (supply, temp)."""
-    ends = session(folder, "ends", [("code_0", 0, TRIM_VDD, TRIM_TEMP), ("code_31", 31, TRIM_VDD, TRIM_TEMP)],
-                   header, netlist, kit_cells)
-    code, neighbour = predict_code(ends["code_0"], ends["code_31"])
-    runs = [(f"code_{c}", c, TRIM_VDD, TRIM_TEMP) for c in (code, neighbour)]
+    measured = {}
+    codes = [START_CODE]
+    step = 0
+    while codes:
+        if len(measured) + len(codes) > MAX_RUNS:
+            raise MeasureError(f"no bracket after {len(measured)} codes: {sorted(measured)}")
+        runs = [(f"code_{c}", c, TRIM_VDD, TRIM_TEMP) for c in codes]
+        found = session(folder, f"search_{step}", runs, header, netlist, kit_cells)
+        measured.update({c: found[f"code_{c}"] for c in codes})
+        codes = next_codes(measured)
+        step += 1
+    best = best_code(measured)
+    result = {"code": best, "freq_mhz": measured[best] / 1e6, "codes_simulated": len(measured)}
     if point:
-        runs += [(f"point_{c}", c, point[0], point[1]) for c in (code, neighbour)]
-    found = session(folder, "search", runs, header, netlist, kit_cells)
-    trimmed = {c: found[f"code_{c}"] for c in (code, neighbour)}
-    best = best_code(trimmed)
-    result = {"code": best, "freq_mhz": trimmed[best] / 1e6}
-    if point:
-        moved = found[f"point_{best}"]
+        moved = session(folder, "point", [(f"point_{best}", best, point[0], point[1])], header, netlist,
+                        kit_cells)[f"point_{best}"]
         result["point_mhz"] = moved / 1e6
-        result["drift_pct"] = 100 * abs(moved - trimmed[best]) / trimmed[best]
+        result["drift_pct"] = 100 * abs(moved - measured[best]) / measured[best]
     return result
 
 

@@ -19,10 +19,11 @@ XNS ns vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 
 * node capacitance
 * MOS capacitors to both rails keep the node capacitance near flat over the swing.
-* W=0.845 centres code 12 on 8.00 MHz at typical with the drawn ring (8.023 MHz, ring_freq
-* block testbench, extracted).
-XCN vss out vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.845 nf=1 ad=0.245 as=0.245 pd=2.27 ps=2.27
-XCP vdd out vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.845 nf=1 ad=0.245 as=0.245 pd=2.27 ps=2.27
+* W=0.835 centres code 12 on 8.00 MHz at typical with the drawn ring, buffer and bias
+* (8.005 MHz at code 12 in the trim and gated testbenches at typical, extracted). 0.01 um
+* of W moves the ring by about 0.67 percent.
+XCN vss out vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.835 nf=1 ad=0.2422 as=0.2422 pd=2.25 ps=2.25
+XCP vdd out vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.835 nf=1 ad=0.2422 as=0.2422 pd=2.25 ps=2.25
 
 * keeper
 * Works only while hold is high (en high, gate low). The sense inverter rounds a held node

@@ -213,3 +213,52 @@ input gates, the buffer's input keeper and their wiring, about 6 fF more than a 
 buffer now starts with a minimum inverter, the ring's own keeper on the last stage replaces the
 buffer's input keeper, and the tap carries 0.29 fF of wiring. The same testbench read 12.1 ns
 with this buffer as a schematic.
+
+Contact pads between grid points failed the ring's DRC
+------------------------------------------------------
+
+With the ring's MOS capacitors at W=0.845, the centres of their contacts fell between points of
+the 5 nm grid. The layout primitives snapped each contact pad inwards, so the pad lost part of
+its enclosure of the cut, and the CI run of 259837a failed on the ring's Magic DRC alone. Pads
+now snap outwards from the cut, which keeps the enclosure at any width.
+
+Extracted bias doubled the CPU time of every system testbench
+-------------------------------------------------------------
+
+Magic writes each finger, unit and dummy of the drawn bias as its own device (363, with 572
+wiring capacitors). The first 12 us of the gated testbench at typical took 250 s of CPU with
+that netlist against 136 s with the bias schematic (one ngspice run each, the same drawn ring and
+buffer), so the system testbenches had kept the schematic. The bias is now simulated from the
+same extraction with its parallel devices merged into one device with ``m`` and the kit's
+``mult``, and its 52 shorted dummies dropped (``layout/merge_parallel.py``, 91 devices, every
+wiring capacitor kept). The same 12 us took 101 s, and the ring's settled frequency moved from
+7.9519 to 7.9515 MHz, with the last clk edge 0.06 ns apart.
+
+Extracted bias put code 12 0.6 percent low
+------------------------------------------
+
+With the drawn bias in the system testbenches, code 12 read 7.952 MHz at typical (``signoff sim
+signoff/itd.toml trim --corner typical``, extracted), because the drawn bias gives the ring 0.6
+percent less current than its schematic. The ring's MOS capacitors went from W=0.845 to W=0.835,
+and the same testbench reads 8.005 MHz. W=0.825 had read 8.059 MHz.
+
+Skipping converged devices moved the ring by 1 percent
+------------------------------------------------------
+
+ngspice's ``bypass`` option, which skips the evaluation of a device whose terminal voltages have
+not moved, cut 20 percent off the gated testbench but put the settled frequency at typical
+0.87 percent above the 0.2 ns run, with three gates one edge over (convergence run of
+2026-12-21 with the bias as a schematic). It is not used.
+
+CI over its CPU budget
+----------------------
+
+The CI run of 207b8b8 used 256.9 core-minutes against 180. Most of it went to ring cycles: the
+trim and drift testbenches ran 84 ring runs of 5 us, because every drift point simulated codes 0
+and 31 and two candidates at 1.8 V and 27 C again, and both candidates at its own supply and
+temperature, all with the ring running through the bias's 1.3 us of settling. The search now
+starts at code 12 and stops once two adjacent codes bracket 8 MHz (two runs at typical), drift
+runs only the best code at its own point, and the gate stays shut until the bias has settled.
+The trim testbench at typical took 100 s of CPU for its two runs. The drawn bias with its
+parallel devices merged is also cheaper to simulate than the schematic, and the ring testbenches
+use the KLU solver.

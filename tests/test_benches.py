@@ -133,18 +133,64 @@ def test_resume_needs_ten_openings(tmp_path):
         post_resume.figures(tmp_path)
 
 
-def test_predict_code_from_the_linear_law():
-    # 6.4 MHz at code 0 and 10.56 MHz at code 31: 8 MHz lies at code 11.92
-    assert trim_search.predict_code(6.4e6, 10.56e6) == (12, 11)
-    # 8.1 MHz lies just above code 12.67 on this law
-    assert trim_search.predict_code(6.4e6, 10.56e6, 8.0e6 + 0.1e6 * 0) [0] == 12
-    assert trim_search.predict_code(8.5e6, 12e6) == (0, 1)
-    assert trim_search.predict_code(4e6, 6e6) == (31, 30)
+def test_first_guess_is_proportional_to_the_ring_current():
+    # 7.1 MHz at code 12 (60 units): 8 MHz needs 67.6 units, code 19.6
+    assert trim_search.guess({12: 7.1e6}) == pytest.approx(19.61, abs=0.01)
+    assert trim_search.next_codes({12: 7.1e6}) == [20, 19]
+    assert trim_search.next_codes({12: 9.0e6}) == [5, 6]
 
 
-def test_predict_code_rejects_a_falling_law():
+def test_next_codes_stops_once_adjacent_codes_bracket_the_target():
+    assert trim_search.next_codes({12: 7.95e6}) == [13]
+    assert trim_search.next_codes({12: 7.95e6, 13: 8.08e6}) == []
+    assert trim_search.next_codes({13: 8.08e6, 12: 7.95e6}) == []
+    assert trim_search.next_codes({12: 8.0e6}) == []
+    # past either end of the range
+    assert trim_search.next_codes({0: 8.2e6}) == []
+    assert trim_search.next_codes({31: 7.5e6}) == []
+
+
+def test_next_codes_interpolates_between_the_nearest_two():
+    # all three above the target: the line through codes 9 and 10 reaches 8 MHz at code 6.8
+    assert trim_search.next_codes({12: 8.3e6, 10: 8.16e6, 9: 8.11e6}) == [7, 6]
+    # between codes 12 and 20 the line puts the target at 19.6, so code 19 alone decides
+    assert trim_search.next_codes({12: 7.1e6, 20: 8.05e6}) == [19]
+
+
+def test_next_codes_rejects_a_falling_or_missing_law():
     with pytest.raises(MeasureError):
-        trim_search.predict_code(10e6, 6e6)
+        trim_search.next_codes({12: 8.1e6, 13: 7.9e6})
+    with pytest.raises(MeasureError):
+        trim_search.next_codes({})
+    with pytest.raises(MeasureError):
+        trim_search.next_codes({12: 0.0})
+
+
+def piecewise(points):
+    """A trim law through (code, MHz) points, straight between them."""
+    codes = sorted(points)
+    return lambda code: 1e6 * float(np.interp(code, codes, [points[c] for c in codes]))
+
+
+# Frequencies at 1.8 V and 27 C read from the trim runs of the CI run of 207b8b8 (extracted ring)
+@pytest.mark.parametrize("law, best, runs", [
+    (piecewise({0: 6.507, 12: 7.998, 13: 8.118, 31: 10.212}), 12, 2),   # typical
+    (piecewise({0: 5.998, 20: 8.050, 21: 8.147, 31: 9.093}), 20, 4),    # slow_cold
+    (piecewise({0: 6.998, 7: 8.009, 8: 8.152, 31: 11.348}), 7, 4),      # fast_hot
+])
+def test_search_brackets_a_known_law(monkeypatch, tmp_path, law, best, runs):
+    calls = []
+
+    def fake_session(folder, name, runs_, *args):
+        calls.append(name)
+        return {label: law(code) * (1.05 if supply != 1.8 else 1.0) for label, code, supply, temp in runs_}
+
+    monkeypatch.setattr(trim_search, "session", fake_session)
+    found = trim_search.search(tmp_path, "header", "netlist", "cells", point=(1.98, 85.0))
+    assert found["code"] == best
+    assert found["codes_simulated"] == runs
+    assert found["drift_pct"] == pytest.approx(5.0)
+    assert calls[-1] == "point"
 
 
 def test_best_code_either_order():

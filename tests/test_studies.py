@@ -54,6 +54,9 @@ def test_variant_sets_options_step_and_counts():
     assert ".tran 10n 58u" not in lines
     assert lines.index(".option reltol=1e-4") < lines.index(".tran 1n 58u 0 50n")
     assert lines.index("rusage all") == lines.index(".endc") - 1
+    # the header's solver choice goes too, so each setting names its own
+    lines = convergence.variant(deck.replace("seed=1 ", "seed=1 klu "), "", ".tran 1n 58u 0 50n").splitlines()
+    assert ".option seed=1" in lines
     with pytest.raises(MeasureError):
         convergence.variant(deck.replace(".tran 10n 58u", ".tran 10n 58u\n.tran 1n 5u"), "", ".tran 1n 5u")
     with pytest.raises(MeasureError):
