@@ -20,7 +20,7 @@ xring en en vbn vbp tap vdd 0 itd_ring
 xbuf tap en vbn vbp clk vdd 0 itd_buf
 xload clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__inv_1
 
-.tran 1n 8u 0 50n
+.tran 1n 6u 0 50n
 
 .control
 set num_threads=1

@@ -13,19 +13,21 @@ vtrim2 t2 0 {trim_2}
 vtrim3 t3 0 {trim_3}
 vtrim4 t4 0 {trim_4}
 
-* Each run lasts eight periods and a tenth, so the ten holds step through one period.
+* After the first run each run lasts two periods and a tenth of the 125 ns period, so the ten
+* holds step through one period at 8 MHz. Two periods bring every node through a whole
+* transition again before the next hold, and the short runs keep the ring's running time low.
 vgate gate_src 0 pwl(0.0000u 0 1.0000u 0 1.0010u {vdd} 3.0000u {vdd}
-+ 3.0010u 0 5.0010u 0 5.0020u {vdd} 6.0145u {vdd}
-+ 6.0155u 0 8.0155u 0 8.0165u {vdd} 9.0290u {vdd}
-+ 9.0300u 0 11.0300u 0 11.0310u {vdd} 12.0435u {vdd}
-+ 12.0445u 0 14.0445u 0 14.0455u {vdd} 15.0580u {vdd}
-+ 15.0590u 0 17.0590u 0 17.0600u {vdd} 18.0725u {vdd}
-+ 18.0735u 0 20.0735u 0 20.0745u {vdd} 21.0870u {vdd}
-+ 21.0880u 0 23.0880u 0 23.0890u {vdd} 24.1015u {vdd}
-+ 24.1025u 0 26.1025u 0 26.1035u {vdd} 27.1160u {vdd}
-+ 27.1170u 0 29.1170u 0 29.1180u {vdd} 30.1305u {vdd}
-+ 30.1315u 0 32.1315u 0 32.1325u {vdd} 33.1450u {vdd}
-+ 33.1460u 0)
++ 3.0010u 0 5.0010u 0 5.0020u {vdd} 5.2645u {vdd}
++ 5.2655u 0 7.2655u 0 7.2665u {vdd} 7.5290u {vdd}
++ 7.5300u 0 9.5300u 0 9.5310u {vdd} 9.7935u {vdd}
++ 9.7945u 0 11.7945u 0 11.7955u {vdd} 12.0580u {vdd}
++ 12.0590u 0 14.0590u 0 14.0600u {vdd} 14.3225u {vdd}
++ 14.3235u 0 16.3235u 0 16.3245u {vdd} 16.5870u {vdd}
++ 16.5880u 0 18.5880u 0 18.5890u {vdd} 18.8515u {vdd}
++ 18.8525u 0 20.8525u 0 20.8535u {vdd} 21.1160u {vdd}
++ 21.1170u 0 23.1170u 0 23.1180u {vdd} 23.3805u {vdd}
++ 23.3815u 0 25.3815u 0 25.3825u {vdd} 25.6450u {vdd}
++ 25.6460u 0)
 xgate_drive gate_src 0 0 vdd vdd gate sky130_fd_sc_hd__buf_2
 
 xbias iref en t0 t1 t2 t3 t4 ib_a ib_b vbn vbp vdd 0 itd_bias
@@ -35,7 +37,7 @@ xring gate en vbn vbp tap vdd 0 itd_ring
 xbuf tap en vbn vbp clk vdd_buf 0 itd_buf
 xload clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
 
-.tran 1n 34.2u 0 50n
+.tran 1n 26.2u 0 50n
 
 .control
 set num_threads=1

@@ -3,14 +3,14 @@ standby: supply current of the whole front end after en drops inside an open win
 
 vdd vdd 0 {vdd}
 vsup vdd vdd_ip 0
-* The tones open a window from about 15 us to 35 us. en and the reference drop at 25 us,
-* while the gate is high and the ring runs.
+* The tones open a window from about 22 us to 35 us. en and the reference drop at 25 us,
+* while the gate is high and the ring has run for about 3 us.
 ven en 0 pwl(0 0 100n 0 101n {vdd} 25u {vdd} 25.001u 0)
 iref vdd_ip iref pwl(0 0 100n 0 101n 1u 25u 1u 25.001u 0)
 vtrim_low t_low 0 0
 vtrim_high t_high 0 {vdd}
 
-vtone_a tone_a 0 sin(0.9 0.5 5k 0 0 -27)
+vtone_a tone_a 0 sin(0.9 0.5 5k 0 0 -39.6)
 vtone_b tone_b 0 sin(0.9 0.5 5k 0 0 -63)
 rin_a tone_a in_a 10k
 rin_b tone_b in_b 10k
@@ -37,9 +37,9 @@ let half = supply / 2
 
 * the case: gate high and the ring running when en drops
 meas tran gate_v find v(xfront.gate) at=24.99u
-meas tran tap_rise_first when v(xfront.tap)=$&half rise=1 td=20u
-meas tran tap_rise_last when v(xfront.tap)=$&half rise=20 td=20u
-let ring_mhz = 19 / (tap_rise_last - tap_rise_first) / 1e6
+meas tran tap_rise_first when v(xfront.tap)=$&half rise=1 td=22u
+meas tran tap_rise_last when v(xfront.tap)=$&half rise=11 td=22u
+let ring_mhz = 10 / (tap_rise_last - tap_rise_first) / 1e6
 echo "ring_mhz = $&ring_mhz"
 
 * standby current, settled

@@ -261,4 +261,8 @@ starts at code 12 and stops once two adjacent codes bracket 8 MHz (two runs at t
 runs only the best code at its own point, and the gate stays shut until the bias has settled.
 The trim testbench at typical took 100 s of CPU for its two runs. The drawn bias with its
 parallel devices merged is also cheaper to simulate than the schematic, and the ring testbenches
-use the KLU solver.
+use the KLU solver. The CI run of 18555f9 then used 178.4 core-minutes, too close to the limit,
+so the ring's running time was cut where no row depends on it: the resumption testbench runs
+2.1 periods between holds instead of 8.1 (worst resumption 13.265 ns at slow_cold against
+13.264 before), the standby testbench opens its window 3 us before en drops instead of 10 us,
+and the trim runs and the main testbench's gate-open reference stop at 4.5 and 6 us.

@@ -67,11 +67,12 @@ The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot:
 `make typ ITD=20u F=5k` is the typical main run above and prints 320. `make typ ITD=-30u F=5k`
 printed -480 (B leading +480, 479.86 expected, count error 0.14).
 
-Every testbench that holds the ring runs with `reltol=1e-4 trtol=1` (the `[spice]` options of
-`signoff/itd.toml`) and a 50 ns step cap. The gated testbench at slow_cold on these settings
-reads the settled frequency within 0.1 percent of a 0.2 ns run with the same edges in every gate,
-where the first cut's fixed 10 ns limit had missed the gated row by 9 counts. The convergence run
-and its table are in `doc/convergence.rst`.
+Every testbench that holds the ring runs with `klu reltol=1e-4 trtol=1` (the `[spice]` options of
+every configuration) and a 50 ns step cap. On the drawn ring and bias, the gated testbench at
+slow_cold on these settings reads the settled frequency 0.018 percent from a 0.2 ns run, with the
+same edges in every gate; at typical it reads 0.120 percent slow, with the same total of edges and
+four gates trading an edge with a neighbour. The first cut's fixed 10 ns limit had missed the gated
+row by 9 counts. The convergence runs and their tables are in `doc/convergence.rst`.
 
 The block testbenches in `benches/blocks/` reach the kit through `signoff sim` and feed every
 block from the bias block, not from ideal sources. `make corners` runs them at the three corners
@@ -84,10 +85,15 @@ code 12, inside the trim's reach.
 
 Each drawn block has its own configuration in `signoff/` of kind analog, which checks DRC (the
 kit's KLayout deck and Magic's full rules), LVS and extraction, and holds one row on that block
-alone at the three corners. The system configuration `signoff/itd.toml` simulates the drawn ring,
-buffer and hold timer from their extracted netlists. The bias is simulated there from its
-schematic, because its extracted netlist, with every unit and finger as its own device, doubled
-the CPU time of every system testbench (listed in `signoff/pending`).
+alone at the three corners. The system configuration `signoff/itd.toml` simulates all four drawn
+blocks from their extracted netlists. For the bias it takes Magic's netlist with its parallel
+devices merged (`layout/merge_parallel.py`, written by `make layout` and `make test`): each group
+of fingers or units on the same nets becomes one device with `m` and the kit's `mult`, which
+gives it the mismatch spread of the group's sum, and the 52 shorted dummies are dropped. Every
+wiring capacitor stays. Magic's own netlist, with 363 devices, took 1.8 times the CPU time of the
+bias schematic in the gated testbench and read the same frequency as the merged one to 0.005
+percent. The merged groups carry one mismatch draw each, so the unit-to-unit steps of the trim
+are judged by `make mc` on the schematic, where every trim unit is its own instance.
 
 | Block | Size (um) | Drawing | Own row |
 |---|---|---|---|
