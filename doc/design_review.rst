@@ -179,14 +179,17 @@ settings. Each finding came with a failing case.
      - The ring testbenches integrate too coarsely. The gated deck at slow_cold missed its row by
        9 counts on a 10 ns limit, and the main deck's 5 ns limit put code 12 at 7.85 MHz.
      - critical
-     - One set of transient settings for every deck that holds the ring, ``reltol=1e-4
-       trtol=1`` with a 50 ns step cap, chosen from a convergence run. The step grows through
-       the holds, so the main testbench stays inside the CI budget. The ring's MOS capacitors
-       went from W=0.95 to W=0.965 to put code 12 back on 8.00 MHz.
+     - One set of transient settings for every deck that holds the ring, ``klu reltol=1e-4
+       trtol=1`` with a 50 ns step cap, chosen from a convergence run on the drawn ring and
+       bias. The step grows through the holds, so the main testbench's cost is that of the
+       ring's running time. The ring's MOS capacitors went to W=0.835 to put code 12 on
+       8.00 MHz with the drawn bias.
      - ``doc/convergence.rst``; gated_count and the main rows at every corner
-     - Fixed on the schematic. The gated count reads 0.14, 0.76 and 0.34 counts at typical,
-       slow_cold and fast_hot (``signoff sim`` of the gated testbench, 2026-12-21), and the
-       main count error 0.15, 0.28 and 0.34 counts.
+     - Fixed, extracted. At slow_cold the chosen settings read the settled frequency 0.018
+       percent from the 0.2 ns run with every gate alike; at typical 0.120 percent slow, with
+       four gates trading an edge with a neighbour and the same total. In the CI run of 61424af
+       the gated count reads 0.20, 0.45 and 0.45 counts and the main count error 0.22, 0.52 and
+       0.45 counts at typical, slow_cold and fast_hot.
    * - DR13
      - The main testbench miscounts for a negative ITD, because its strobes are placed from the
        ITD's sign and size.
@@ -196,9 +199,10 @@ settings. Each finding came with a failing case.
        middle of the gap. ``make typ`` prints the count whatever the row's verdict.
      - pytest of the placement (both signs and orders, 1 to 120 us at 1, 2 and 5 kHz);
        ``make typ`` at both signs
-     - Fixed. ``make typ ITD=-30u F=5k`` printed -480 (B leading +480, 479.86 expected from the
-       settled 7.998 MHz, count error 0.14, schematic bias and comparators with the drawn ring,
-       buffer and hold timer, 2026-12-21).
+     - Fixed. ``make typ ITD=-30u F=5k`` printed -480 (B leading +480, 480.33 expected from the
+       settled 8.0055 MHz, count error 0.33, the drawn ring, buffer, timer and bias with the
+       comparators as schematics, 2026-12-21), and the CI run of 61424af gave 320 and -320 at
+       20 us.
    * - DR14
      - ``idle`` rises a few ns after the gate falls, while the buffer's last clk edge comes 23 to
        34 ns after the tap crossing, so a strobe near a window's end can copy a changing count.
@@ -208,9 +212,8 @@ settings. Each finding came with a failing case.
        while idle. The idle testbench found clk edges up to 206 ns after the gate's fall
        (typical), from the keepers rounding a held tap across the buffer's threshold.
      - idle testbench (ten closing phases, row idle_order at slow_cold); review_cases
-     - Fixed. In the CI run of 2026-12-21 (slow_cold, drawn ring, buffer and timer) idle rose
-       853 ns after the gate's fall and 844 ns after the last clk edge, with no clk edge while
-       idle. ``make corners`` records the other corners and the crossings
+     - Fixed. In the CI run of 61424af (slow_cold, drawn ring, buffer, timer and bias) idle
+       rose 848 ns after the last clk edge, with no clk edge while idle. ``make corners`` records the other corners and the crossings
        (``doc/corners.rst``, schematic). The counter's ten cases pass.
    * - DR15
      - Enable dropped inside a window leaves a ring node between the rails and its keeper's
@@ -222,7 +225,7 @@ settings. Each finding came with a failing case.
      - standby testbench, which now drops en inside an open window and prints every node's
        distance from its rail
      - Fixed: 152 nA at fast_hot with every node within 0.01 mV of its rail in the CI run of
-       2026-12-21 (drawn ring), where the first cut's ring drew 7.2 uA with nodes up to 614 mV
+       61424af (drawn ring and bias), where the first cut's ring drew 7.2 uA with nodes up to 614 mV
        from a rail (``signoff sim signoff/itd.toml standby --corner fast_hot``, schematic).
    * - DR16
      - The trim units match worse than the cell says, and groups written with ``m`` share one
@@ -236,7 +239,10 @@ settings. Each finding came with a failing case.
      - ``make mc`` (30 fixed-seed samples of the trim law); LVS of the drawn bias
      - Fixed. Every step of every sample lies between 0.641 and 1.646 LSB and the carry step's
        sigma is 0.209 LSB (``make mc``, ``doc/trim_mismatch.rst``, schematic), and the drawn bias
-       matches its schematic in LVS.
+       matches its schematic in LVS. The system testbenches simulate the drawn bias with each
+       group's parallel units merged into one device with the kit's ``mult``, which gives the
+       group's sum its spread but one draw for all its units, so the steps are judged by
+       ``make mc`` alone.
    * - DR17
      - The iref pin leaves about 0.3 V of compliance at slow_cold.
      - medium

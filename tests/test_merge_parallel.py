@@ -65,3 +65,23 @@ def test_gate_or_bulk_apart_do_not_merge():
 def test_unreadable_netlist_fails(broken):
     with pytest.raises(merge_parallel.NetlistError):
         merge_parallel.rewrite(broken, "test")
+
+
+def test_merge_that_loses_a_device_fails(monkeypatch):
+    real = merge_parallel.merge
+
+    def lossy(devices):
+        merged, dropped = real(devices)
+        merged[0]["params"]["m"] = 1
+        return merged, dropped
+
+    monkeypatch.setattr(merge_parallel, "merge", lossy)
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.rewrite(NETLIST, "test")
+
+
+def test_totals_see_a_moved_diffusion_area():
+    devices = [merge_parallel.parse_device(line) for line in NETLIST.splitlines() if line.startswith("X0")]
+    moved = [dict(devices[0], params=dict(devices[0]["params"], ad=0.25))]
+    assert merge_parallel.same_totals(merge_parallel.totals(devices), merge_parallel.totals(devices))
+    assert not merge_parallel.same_totals(merge_parallel.totals(devices), merge_parallel.totals(moved))

@@ -33,24 +33,24 @@ through d_cosim on Icarus.
 ## Results
 
 The figures below come from the whole `signoff run` of each configuration in the CI run of
-207b8b8 on a clean clone on 2026-12-21 (exit 0, 36.7 minutes, 256.9 CPU core-minutes, over
-the 180 that CI should stay under). In the system rows the ring, the buffer and the hold timer are simulated
-from their extracted layouts, and the comparators, the bias and the kit cells from their
-schematics, so signoff reports those rows as met on the schematic. The bias is judged extracted
-in its own configuration. The real-number model is not built.
+61424af on a clean clone on 2026-12-21 (exit 0, 18.5 minutes of wall time, 127.8 CPU
+core-minutes). In the system rows the ring, the buffer, the hold timer and the bias are simulated
+from their extracted layouts (the bias with its parallel devices merged, see Layout), and the
+comparators and the kit cells from their schematics, so signoff reports those rows as met on the
+schematic. The real-number model is not built.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Main function, typical (count error over one period) | at most 2 counts | 0.12 counts: 320 and -320 against 319.88 expected from the settled 7.997 MHz | met |
-| Main function, every corner | at most 2 counts | 0.12 typical, 0.03 slow_cold, 0.47 fast_hot | met |
-| Supply current with the 5 kHz tones, iref included | at most 40 uA | 12.6 uA, typical | met |
-| Gated count, ten 4 us gates | at most 1.5 counts | 0.10 typical, 1.02 slow_cold, 0.47 fast_hot | met, drawn ring and buffer, bias schematic |
-| Gate resumption, worst of ten hold phases | at most 20 ns | 11.3 typical, 13.3 slow_cold, 10.8 fast_hot ns | met, drawn ring and buffer, bias schematic |
-| Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 7.998 (code 12), 8.051 (code 20), 8.009 (code 7) at typical, slow_cold, fast_hot | met, drawn ring and buffer, bias schematic |
-| Drift from the trimmed value | at most 20 % | 13.8 %, fast_hot at 1.98 V and 85 C (10.1 typical, 12.4 slow_cold) | met, drawn ring and buffer, bias schematic |
-| Skew sigma at 1 kHz, 30 mismatch samples | at most 1.0 us | 0.48 us, typical | met |
+| Main function, typical (count error over one period) | at most 2 counts | 0.22 counts: 320 and -320 against 320.22 expected from the settled 8.005 MHz | met |
+| Main function, every corner | at most 2 counts | 0.22 typical, 0.52 slow_cold (257 at 6.412 MHz), 0.45 fast_hot (302 at 7.561 MHz) | met |
+| Supply current with the 5 kHz tones, iref included | at most 40 uA | 12.5 uA, typical | met |
+| Gated count, ten 4 us gates | at most 1.5 counts | 0.20 typical, 0.45 slow_cold, 0.45 fast_hot | met, drawn ring, buffer and bias |
+| Gate resumption, worst of ten hold phases | at most 20 ns | 11.3 typical, 13.3 slow_cold, 10.1 fast_hot ns | met, drawn ring, buffer and bias |
+| Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 8.005 (code 12), 7.966 (code 19), 8.009 (code 7) at typical, slow_cold, fast_hot | met, drawn ring, buffer and bias |
+| Drift from the trimmed value | at most 20 % | 13.9 %, fast_hot at 1.98 V and 85 C (10.2 typical, 12.3 slow_cold) | met, drawn ring, buffer and bias |
+| Skew sigma at 1 kHz, 30 mismatch samples | at most 1.0 us | 0.49 us, typical | met |
 | Standby with en dropped inside a window, 85 C (stretch) | at most 200 nA | 152 nA, fast_hot (counter not included) | met |
-| idle after the last clk edge (project row) | at least 100 ns | 844 ns, slow_cold | met |
+| idle after the last clk edge (project row) | at least 100 ns | 848 ns, slow_cold | met |
 | Counter cases (project row) | 0 failures | 0 of 10 | met |
 | Model agreement, logic bench and reset, flow slack and routing | | not built | pending |
 | RMS delay error, model (stretch) | at most 0.3 us | not built | pending |
@@ -59,13 +59,14 @@ The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot:
 
 | Block | Row | Limit | Figures |
 |---|---|---|---|
-| itd_ring | code-12 frequency, bias and buffer schematic | 6.2 to 9.9 MHz | 8.02, 6.42, 7.58 MHz |
+| itd_ring | code-12 frequency, bias and buffer schematic | 6.2 to 9.9 MHz | 8.08, 6.46, 7.63 MHz |
 | itd_bias | code-12 ring current | 1.04 to 2.17 uA | 1.512, 1.216, 1.876 uA |
 | itd_buf | tap-to-clk delay, slower edge | at most 40 ns | 13.5, 15.5, 15.6 ns |
 | itd_idle | hold time after the gate falls | at least 300 ns | 1022, 737, 1318 ns |
 
 `make typ ITD=20u F=5k` is the typical main run above and prints 320. `make typ ITD=-30u F=5k`
-printed -480 (B leading +480, 479.86 expected, count error 0.14).
+printed -480 (B leading +480, 480.33 expected from the settled 8.0055 MHz, count error 0.33;
+drawn ring, buffer, timer and bias, 2026-12-21, 13 minutes of wall time and 27 CPU-minutes).
 
 Every testbench that holds the ring runs with `klu reltol=1e-4 trtol=1` (the `[spice]` options of
 every configuration) and a 50 ns step cap. On the drawn ring and bias, the gated testbench at
@@ -76,8 +77,9 @@ row by 9 counts. The convergence runs and their tables are in `doc/convergence.r
 
 The block testbenches in `benches/blocks/` reach the kit through `signoff sim` and feed every
 block from the bias block, not from ideal sources. `make corners` runs them at the three corners
-and at the crossings and writes their figures to `doc/corners.rst`. In its run of 2026-12-21
-every block worked at all six corners on its schematic. idle rose 689 to 1245 ns after the
+and at the crossings and writes their figures to `doc/corners.rst`. In its run of 2026-12-21,
+made with the ring's MOS capacitors at W=0.845 before they went to W=0.835 and with the default
+solver, every block worked at all six corners on its schematic. idle rose 689 to 1245 ns after the
 gate's fall and at least 688 ns after the last clk edge, and the bias gave 1.22 to 1.89 uA at
 code 12, inside the trim's reach.
 
@@ -126,7 +128,8 @@ make test                # unit tests, the counter's cases, and signoff run on e
 row's verdict, which belongs to `signoff run`. The testbench places its strobes from the tone
 period, so both counted windows fall inside the counted period for an ITD of either sign up to
 90 us at 5 kHz and 120 us at 1 kHz and 2 kHz (`main_run.placement`, covered by pytest). It takes
-about 12 minutes, the two channel orders and the gate-open reference running side by side.
+13 minutes at ITD=-30u on an otherwise idle 8-core machine, the two channel orders and the
+gate-open reference running side by side.
 
 Four more targets run outside CI and record what they find:
 
@@ -143,7 +146,7 @@ packages, runs `make test` and prints the CPU time that it took.
 
 Two studies run outside CI and are recorded in `doc/`. `python3 benches/convergence.py --corner
 slow_cold` runs the gated testbench on several transient settings side by side and prints the
-table of `doc/convergence.rst` (about 12 minutes on 8 cores). `python3 benches/main_hold.py`
+table of `doc/convergence.rst` (about 30 minutes on 6 cores, most of it the 0.2 ns reference run). `python3 benches/main_hold.py`
 runs the main testbench at fast_hot three times, the last two with the first counted window
 closing just past the ring tap's rising and falling crossings, and prints what the 80 us hold
 after it did (about 22 minutes, recorded under DR7 in `doc/design_review.rst`).
@@ -169,7 +172,7 @@ after it did (about 22 minutes, recorded under DR7 in `doc/design_review.rst`).
 | Folder | Contents |
 |---|---|
 | `cells/` | itd_comp, itd_ring, itd_buf, itd_bias, itd_idle and the top level itd_frontend |
-| `layout/` | the gdstk primitives (`sky130.py`), one drawing script a block, and the plot script |
+| `layout/` | the gdstk primitives (`sky130.py`), one drawing script a block, the script that merges the extracted bias's parallel devices, and the plot script |
 | `rtl/` | the counter |
 | `benches/` | the sign-off testbenches, their post scripts and measurement code; `blocks/` holds each block's own testbenches |
 | `sizing/` | table sweeps and the sizing script |
