@@ -5,8 +5,9 @@ codes. Its first guess takes the frequency as proportional to the ring current, 
 plus one unit a code; once two codes are known it interpolates between the nearest two. Drift
 then runs the best code once at the corner's supply and temperature.
 
-In each run the gate stays shut until the bias has settled (1.3 us after en), so the ring does
-not run through the settling; the frequency is taken over 16 periods from 2 us.
+In each run the gate stays shut for the first 1.3 us, through most of the bias's settling (1.25
+to 1.48 us after en, which rises at 0.1 us), so the ring does not run through it; the frequency is
+taken over 16 periods from 2 us, after it.
 """
 
 import argparse
@@ -24,7 +25,6 @@ GATE_OPEN = 1.3e-6
 SETTLE = 2.0e-6
 PERIODS = 16
 STOP = 4.5e-6
-CODES = range(32)
 START_CODE = 12
 BASE_UNITS = 48
 MAX_RUNS = 8
@@ -80,10 +80,6 @@ def best_code(measured, target=TARGET_HZ):
     if not measured:
         raise MeasureError("no code simulated")
     return min(sorted(measured), key=lambda code: abs(measured[code] - target))
-
-
-def trim_bits(code):
-    return [(code >> bit) & 1 for bit in range(5)]
 
 
 def circuit(netlist, kit_cells):

@@ -55,14 +55,28 @@ def parse_device(line):
             "model": model, "params": params}
 
 
+def shorted(device):
+    """A dummy: all four terminals on one net."""
+    return len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1
+
+
+def diffusion(devices):
+    """Diffusion area and perimeter on each net, over every device and its multiplier."""
+    found = {}
+    for device in devices:
+        m = device["params"].get("m", 1)
+        for side, (area, perimeter) in AREA.items():
+            total = found.setdefault(device[side], [0.0, 0.0])
+            total[0] += m * device["params"].get(area, 0.0)
+            total[1] += m * device["params"].get(perimeter, 0.0)
+    return found
+
+
 def merge(devices):
     """Merged devices, in the order of each group's first member, and the number of dummies dropped."""
     groups = {}
-    dropped = 0
-    for device in devices:
-        if len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1:
-            dropped += 1
-            continue
+    kept = [device for device in devices if not shorted(device)]
+    for device in kept:
         key = (device["model"], device["params"]["w"], device["params"]["l"], device["params"].get("nf", 1),
                device["gate"], device["bulk"], frozenset((device["drain"], device["source"])))
         groups.setdefault(key, []).append(device)
@@ -70,27 +84,19 @@ def merge(devices):
     for members in groups.values():
         first = members[0]
         count = sum(member["params"].get("m", 1) for member in members)
-        # area and perimeter of diffusion on each net, over every member and its multiplier
-        diffusion = {}
-        for member in members:
-            m = member["params"].get("m", 1)
-            for side, (area, perimeter) in AREA.items():
-                net = member[side]
-                total = diffusion.setdefault(net, [0.0, 0.0])
-                total[0] += m * member["params"].get(area, 0.0)
-                total[1] += m * member["params"].get(perimeter, 0.0)
+        nets = diffusion(members)
         params = {key: value for key, value in first["params"].items() if key not in ("ad", "as", "pd", "ps", "m", "mult")}
         if first["drain"] == first["source"]:
             # both sides on one net: half of its diffusion to each
-            area, perimeter = diffusion[first["drain"]]
+            area, perimeter = nets[first["drain"]]
             params.update(ad=area / 2 / count, pd=perimeter / 2 / count, **{"as": area / 2 / count}, ps=perimeter / 2 / count)
         else:
-            params.update(ad=diffusion[first["drain"]][0] / count, pd=diffusion[first["drain"]][1] / count,
-                          **{"as": diffusion[first["source"]][0] / count}, ps=diffusion[first["source"]][1] / count)
+            params.update(ad=nets[first["drain"]][0] / count, pd=nets[first["drain"]][1] / count,
+                          **{"as": nets[first["source"]][0] / count}, ps=nets[first["source"]][1] / count)
         if count != 1:
             params.update(m=count, mult=count)
-        merged.append({**first, "params": params, "members": len(members)})
-    return merged, dropped
+        merged.append({**first, "params": params})
+    return merged, len(devices) - len(kept)
 
 
 def totals(devices):
@@ -99,20 +105,13 @@ def totals(devices):
     A kind is the model, W, L, gate and bulk; shorted dummies are left out. Two netlists with
     the same totals hold the same devices in parallel on the same nets.
     """
-    found = {}
+    kinds = {}
     for device in devices:
-        if len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1:
-            continue
-        params = device["params"]
-        m = params.get("m", 1)
-        kind = (device["model"], params["w"], params["l"], device["gate"], device["bulk"])
-        entry = found.setdefault(kind, {"count": 0.0, "nets": {}})
-        entry["count"] += m
-        for side, (area, perimeter) in AREA.items():
-            net = entry["nets"].setdefault(device[side], [0.0, 0.0])
-            net[0] += m * params.get(area, 0.0)
-            net[1] += m * params.get(perimeter, 0.0)
-    return found
+        if not shorted(device):
+            params = device["params"]
+            kinds.setdefault((device["model"], params["w"], params["l"], device["gate"], device["bulk"]), []).append(device)
+    return {kind: {"count": float(sum(d["params"].get("m", 1) for d in members)), "nets": diffusion(members)}
+            for kind, members in kinds.items()}
 
 
 def same_totals(first, second, tolerance=1e-5):
