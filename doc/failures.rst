@@ -263,6 +263,6 @@ The trim testbench at typical took 100 s of CPU for its two runs. The drawn bias
 parallel devices merged is also cheaper to simulate than the schematic, and the ring testbenches
 use the KLU solver. The CI run of 18555f9 then used 178.4 core-minutes, too close to the limit,
 so the ring's running time was cut where no row depends on it: the resumption testbench runs
-2.1 periods between holds instead of 8.1 (worst resumption 13.265 ns at slow_cold against
-13.264 before), the standby testbench opens its window 3 us before en drops instead of 10 us,
+2.1 periods between holds instead of 8.1 (worst resumption 13.265 ns at slow_cold in the CI
+run of 61424af against 13.264 ns in that of 18555f9, extracted), the standby testbench opens its window 3 us before en drops instead of 10 us,
 and the trim runs and the main testbench's gate-open reference stop at 4.5 and 6 us.

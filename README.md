@@ -92,9 +92,10 @@ blocks from their extracted netlists. For the bias it takes Magic's netlist with
 devices merged (`layout/merge_parallel.py`, written by `make layout` and `make test`): each group
 of fingers or units on the same nets becomes one device with `m` and the kit's `mult`, which
 gives it the mismatch spread of the group's sum, and the 52 shorted dummies are dropped. Every
-wiring capacitor stays. Magic's own netlist, with 363 devices, took 1.8 times the CPU time of the
-bias schematic in the gated testbench and read the same frequency as the merged one to 0.005
-percent. The merged groups carry one mismatch draw each, so the unit-to-unit steps of the trim
+wiring capacitor stays. On the first 12 us of the gated testbench at typical (one ngspice run
+each, drawn ring and buffer extracted, 2026-12-21), Magic's own netlist, with 363 devices, took
+250 CPU-s against 136 s with the bias schematic and 101 s merged, and read 7.9519 MHz against
+7.9515 MHz merged. The merged groups carry one mismatch draw each, so the unit-to-unit steps of the trim
 are judged by `make mc` on the schematic, where every trim unit is its own instance.
 
 | Block | Size (um) | Drawing | Own row |
