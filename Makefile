@@ -10,8 +10,12 @@ DRAWN := itd_buf itd_idle itd_ring itd_bias
 GDS := $(DRAWN:%=build/gds/%.gds)
 # the drawn bias with its parallel fingers and units merged, for the system testbenches
 MERGED := build/extracted/itd_bias.merged.spice
+ROUTED := build/flow/results/sky130hd/itd_counter/base/6_final.v
+COUNTER_SPICE := build/flow/itd_counter.spice
+# the counter's ports in the order of the RTL and the decks
+COUNTER_PORTS := clk rst_n strobe cmp_a cmp_b window_d idle 'count[11:0]' overflow halt
 
-.PHONY: all rtl tables typ corners mc layout test clean
+.PHONY: all rtl tables typ corners mc layout flow test clean
 
 all: rtl
 
@@ -25,11 +29,12 @@ tables:
 	$(PYTHON) sizing/tables.py --out build/tables
 	$(PYTHON) sizing/size.py --tables build/tables
 
-# Count of one tone period with channel A leading, from the main testbench at the typical corner.
-# The count is printed whatever the row's verdict, which belongs to signoff run. Only a run that
-# printed no count fails here.
-typ: rtl
-	-signoff sim signoff/itd.toml main --corner typical --at itd=$(ITD) --at tone=$(F) --out build/typ > build/typ.log 2>&1
+# Count of one tone period with channel A leading, from the main testbench at the typical corner,
+# on the drawn blocks as signoff/itd.toml simulates them. The count is printed whatever the row's
+# verdict, which belongs to signoff run. Only a run that printed no count fails here.
+typ: rtl $(GDS) $(MERGED)
+	@$(PYTHON) benches/typ_count.py --itd=$(ITD) --tone=$(F)
+	-signoff sim signoff/itd.toml main --corner typical --at itd=$(ITD) --at tone=$(F) --at orders=1 --out build/typ > build/typ.log 2>&1
 	$(PYTHON) benches/typ_count.py build/typ || { cat build/typ.log; exit 1; }
 
 # block testbenches at the three corners and the crossings, recorded in doc/corners.rst
@@ -55,7 +60,18 @@ $(MERGED): build/gds/itd_bias.gds layout/merge_parallel.py signoff/itd_bias.toml
 doc/layout_%.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
-test: rtl $(GDS) $(MERGED)
+# The counter through the stock OpenROAD flow, printing its slack and violations
+flow:
+	$(PYTHON) flow/run.py
+
+# the routed counter as kit-cell transistors, for the standby testbench
+$(ROUTED): rtl/itd_counter.sv flow/config.mk flow/itd_counter.sdc flow/post_cts.tcl flow/run.py
+	$(PYTHON) flow/run.py --route-only
+
+$(COUNTER_SPICE): $(ROUTED) flow/to_spice.py
+	$(PYTHON) flow/to_spice.py $< $@ --ports $(COUNTER_PORTS)
+
+test: rtl $(GDS) $(MERGED) $(COUNTER_SPICE)
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
 

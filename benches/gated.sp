@@ -12,18 +12,19 @@ vtrim2 t2 0 {trim_2}
 vtrim3 t3 0 {trim_3}
 vtrim4 t4 0 {trim_4}
 
-* Free run from 1 to 6 us gives the settled frequency, then ten gates from 8 us on.
+* Free run from 1 to 6 us gives the settled frequency, then ten gates from 8 us on. Rise and fall
+* both take 1 ns and start 4.000 us apart, so each gate is 4.000 us wide at mid-supply.
 vgate gate_src 0 pwl(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0
-+ 8u 0 8.001u {vdd} 12.001u {vdd} 12.002u 0
-+ 13u 0 13.001u {vdd} 17.001u {vdd} 17.002u 0
-+ 18u 0 18.001u {vdd} 22.001u {vdd} 22.002u 0
-+ 23u 0 23.001u {vdd} 27.001u {vdd} 27.002u 0
-+ 28u 0 28.001u {vdd} 32.001u {vdd} 32.002u 0
-+ 33u 0 33.001u {vdd} 37.001u {vdd} 37.002u 0
-+ 38u 0 38.001u {vdd} 42.001u {vdd} 42.002u 0
-+ 43u 0 43.001u {vdd} 47.001u {vdd} 47.002u 0
-+ 48u 0 48.001u {vdd} 52.001u {vdd} 52.002u 0
-+ 53u 0 53.001u {vdd} 57.001u {vdd} 57.002u 0)
++ 8u 0 8.001u {vdd} 12u {vdd} 12.001u 0
++ 13u 0 13.001u {vdd} 17u {vdd} 17.001u 0
++ 18u 0 18.001u {vdd} 22u {vdd} 22.001u 0
++ 23u 0 23.001u {vdd} 27u {vdd} 27.001u 0
++ 28u 0 28.001u {vdd} 32u {vdd} 32.001u 0
++ 33u 0 33.001u {vdd} 37u {vdd} 37.001u 0
++ 38u 0 38.001u {vdd} 42u {vdd} 42.001u 0
++ 43u 0 43.001u {vdd} 47u {vdd} 47.001u 0
++ 48u 0 48.001u {vdd} 52u {vdd} 52.001u 0
++ 53u 0 53.001u {vdd} 57u {vdd} 57.001u 0)
 xgate_drive gate_src 0 0 vdd vdd gate sky130_fd_sc_hd__buf_2
 
 xbias iref en t0 t1 t2 t3 t4 ib_a ib_b vbn vbp vdd 0 itd_bias
@@ -38,10 +39,12 @@ xload clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
 
 .control
 set num_threads=1
-save v(clk) v(vdd)
+save v(clk) v(gate) v(vdd)
 run
 let value = v(vdd)[0]
 echo "vdd_v = $&value"
 wrdata clk.txt v(clk)
+wrdata gate.txt v(gate)
+rusage time
 .endc
 .end

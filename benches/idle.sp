@@ -1,4 +1,4 @@
-idle: ten windows closed at phases spread over a ring period, gate fall, last clk edge and idle
+idle: fourteen windows closed at phases spread over a ring period, window_d to the first clk edge, last clk edge to idle
 .include $ROOT/cells/itd_frontend.spice
 
 .param code=12
@@ -14,14 +14,18 @@ vtrim2 t2 0 {trim_2}
 vtrim3 t3 0 {trim_3}
 vtrim4 t4 0 {trim_4}
 
-* Channel A steps 0.5 V either side of vref through 10 kOhm. Each window lasts 14 ns more
-* than the one before, about a tenth of a ring period, so the ten closings spread over one period.
-vin_a in_a_src 0 pwl(0 0.4 4.000u 0.4 4.020u 1.4 5.000u 1.4 5.020u 0.4 6.500u 0.4 6.520u 1.4
-+ 7.514u 1.4 7.534u 0.4 9.000u 0.4 9.020u 1.4 10.028u 1.4 10.048u 0.4 11.500u 0.4 11.520u 1.4
-+ 12.542u 1.4 12.562u 0.4 14.000u 0.4 14.020u 1.4 15.056u 1.4 15.076u 0.4 16.500u 0.4 16.520u 1.4
-+ 17.570u 1.4 17.590u 0.4 19.000u 0.4 19.020u 1.4 20.084u 1.4 20.104u 0.4 21.500u 0.4 21.520u 1.4
-+ 22.598u 1.4 22.618u 0.4 24.000u 0.4 24.020u 1.4 25.112u 1.4 25.132u 0.4 26.500u 0.4 26.520u 1.4
-+ 27.626u 1.4 27.646u 0.4)
+* Channel A steps 0.5 V either side of vref through 10 kOhm. Each window lasts 11 ns more than
+* the one before, which moves the closing phase by 14 steps of 11 ns, a whole period down to
+* 6.5 MHz. Windows of 0.4 us keep the ring's running time short, and gaps of at least 1.65 us
+* outlast the hold timer (1.32 us at fast_hot).
+vin_a in_a_src 0 pwl(0 0.4 3.000u 0.4 3.020u 1.4 3.400u 1.4 3.420u 0.4 5.200u 0.4 5.220u 1.4
++ 5.611u 1.4 5.631u 0.4 7.400u 0.4 7.420u 1.4 7.822u 1.4 7.842u 0.4 9.600u 0.4 9.620u 1.4
++ 10.033u 1.4 10.053u 0.4 11.800u 0.4 11.820u 1.4 12.244u 1.4 12.264u 0.4 14.000u 0.4
++ 14.020u 1.4 14.455u 1.4 14.475u 0.4 16.200u 0.4 16.220u 1.4 16.666u 1.4 16.686u 0.4
++ 18.400u 0.4 18.420u 1.4 18.877u 1.4 18.897u 0.4 20.600u 0.4 20.620u 1.4 21.088u 1.4
++ 21.108u 0.4 22.800u 0.4 22.820u 1.4 23.299u 1.4 23.319u 0.4 25.000u 0.4 25.020u 1.4
++ 25.510u 1.4 25.530u 0.4 27.200u 0.4 27.220u 1.4 27.721u 1.4 27.741u 0.4 29.400u 0.4
++ 29.420u 1.4 29.932u 1.4 29.952u 0.4 31.600u 0.4 31.620u 1.4 32.143u 1.4 32.163u 0.4)
 vin_b in_b_src 0 0.4
 rin_a in_a_src in_a 10k
 rin_b in_b_src in_b 10k
@@ -36,14 +40,15 @@ xload_idle idle 0 0 vdd vdd idle_load sky130_fd_sc_hd__inv_1
 xload_a cmp_a 0 0 vdd vdd cmp_a_load sky130_fd_sc_hd__inv_1
 xload_b cmp_b 0 0 vdd vdd cmp_b_load sky130_fd_sc_hd__inv_1
 
-.tran 1n 29.5u 0 50n
+.tran 1n 34.5u 0 50n
 
 .control
 set num_threads=1
-save v(xfront.gate) v(clk) v(idle) v(vdd)
+save v(xfront.gate) v(clk) v(idle) v(window_d) v(vdd)
 run
 let value = v(vdd)[0]
 echo "vdd_v = $&value"
-wrdata idle.txt v(xfront.gate) v(clk) v(idle)
+wrdata idle.txt v(xfront.gate) v(clk) v(idle) v(window_d)
+rusage time
 .endc
 .end

@@ -61,7 +61,9 @@ vmark_itd mark_itd 0 {itd}
 vmark_tone mark_tone 0 {tone}
 vmark_strobe mark_strobe 0 {second_strobe}
 
-.tran 1n {stop} 0 50n
+* The step may grow to 1 us through the holds, where nothing moves. While the ring runs, the
+* truncation error keeps it under a nanosecond, so the cap acts only in the holds.
+.tran 1n {stop} 0 1u
 
 .control
 set num_threads=1
@@ -79,5 +81,6 @@ end
 let value = v(vdd)[0]
 echo "vdd_v = $&value"
 wrdata supply.txt i(vsup)
+rusage time
 .endc
 .end

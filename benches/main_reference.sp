@@ -29,5 +29,6 @@ run
 let value = v(vdd)[0]
 echo "vdd_v = $&value"
 wrdata clk_reference.txt v(clk)
+rusage time
 .endc
 .end

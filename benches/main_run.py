@@ -2,9 +2,10 @@
 
 Each channel order needs its own ngspice process, because Icarus runs once in a process. Side
 by side the three runs finish in 10 to 12 minutes a corner, where one deck holding every copy had
-not finished after 20.
+not finished after 20. `make typ` asks for channel A leading alone (--at orders=1).
 """
 
+import math
 import os
 import pathlib
 import re
@@ -18,10 +19,20 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_START = 2e-6
 REFERENCE_PERIODS = 20
 RUNS = {"a_leads": ("main_order.sp", 1), "b_leads": ("main_order.sp", -1), "reference": ("main_reference.sp", 0)}
+A_LEADS_ALONE = {"a_leads": RUNS["a_leads"]}
 PROBES = ("v(xfront.tap)", "v(xfront.gate)", "v(clk)")
 # The start-up window ends here, and a strobe waits at most this long after a window closes.
 STARTUP_END = 5e-6
 STROBE_WAIT = 10e-6
+# The ring can run once the bias has settled after en rises at 0.1 us.
+RING_START = 1.4e-6
+# CPU time of one channel order's run at typical, one ngspice thread, with every core of our
+# 8-core machine busy: the A-leads run at ITD=-30u and 5 kHz took 1336 s for 63.6 us of ring
+# running (1770 timepoints a microsecond) and 153.4 us held (3 a microsecond).
+START_CPU_S = 10.0
+RUNNING_CPU_S_PER_US = 20.8
+HELD_CPU_S_PER_US = 0.03
+SLOWER_MACHINE = 1.5
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -65,6 +76,28 @@ def placement(itd, tone, order):
     }
 
 
+def ring_running(itd, tone, order):
+    """Time that the ring runs in one channel order's run, and the run's length, in seconds.
+
+    Every half period the comparators open one window of |itd|, starting at the leading tone's
+    crossing. The ring runs inside them once the bias has settled.
+    """
+    place = placement(itd, tone, order)
+    start, end = sorted((place["rise_a"], place["rise_b"]))
+    half = 1 / (2 * tone)
+    stop = place["stop"]
+    running = 0.0
+    for index in range(math.floor((RING_START - end) / half), math.ceil((stop - start) / half) + 1):
+        running += max(0.0, min(end + index * half, stop) - max(start + index * half, RING_START))
+    return running, stop
+
+
+def estimate_minutes(itd, tone):
+    """CPU minutes of one channel order's run, the same for both orders, which share their windows."""
+    running, stop = ring_running(itd, tone, 1)
+    return (START_CPU_S + 1e6 * (RUNNING_CPU_S_PER_US * running + HELD_CPU_S_PER_US * (stop - running))) / 60
+
+
 def deck(template, header, netlist, kit_cells, parameters, probes=()):
     """The template's body behind the corner's header, the cells and the kit's standard cells.
 
@@ -87,9 +120,11 @@ def deck(template, header, netlist, kit_cells, parameters, probes=()):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {kit_cells}", body, ""])
 
 
-def simulate(folder, header, netlist, kit_cells, itd, tone, probes=()):
+def simulate(folder, header, netlist, kit_cells, itd, tone, probes=(), runs=RUNS):
+    # A stuck run fails well after the slowest machine would have finished it.
+    limit = 60 * (20 + 3 * SLOWER_MACHINE * estimate_minutes(itd, tone))
     processes = {}
-    for name, (template, order) in RUNS.items():
+    for name, (template, order) in runs.items():
         run = folder / name
         run.mkdir(parents=True, exist_ok=True)
         parameters = {"itd": itd, "tone": tone, **placement(itd, tone, order)} if order else {}
@@ -100,7 +135,12 @@ def simulate(folder, header, netlist, kit_cells, itd, tone, probes=()):
                                             stderr=subprocess.STDOUT), log)
     failed = []
     for name, (process, log) in processes.items():
-        code = process.wait(timeout=3600)
+        try:
+            code = process.wait(timeout=limit)
+        except subprocess.TimeoutExpired:
+            for other, _ in processes.values():
+                other.kill()
+            raise MeasureError(f"{folder / name} ran past {limit / 60:.0f} minutes")
         log.close()
         text = (folder / name / "run.log").read_text()
         if code != 0 or re.search(r"^\s*Error|fatal error|doAnalyses", text, re.IGNORECASE | re.MULTILINE):
@@ -119,6 +159,22 @@ def count_of(folder):
     return count, values
 
 
+def supply_of(folder, values):
+    """Current into the A-leads copy, iref included, over the counted period."""
+    time, current = read_wrdata(folder / "a_leads" / "supply.txt", ["supply"])["supply"]
+    supply = average(time, current, values["strobe"] - 1 / values["tone"], values["strobe"])
+    if supply <= 0:
+        raise MeasureError(f"supply current {supply:g} A has the wrong sign")
+    return supply
+
+
+def figures_a_leads(folder):
+    """The A-leads run alone, for make typ: its count and supply current."""
+    folder = pathlib.Path(folder)
+    count_a, values = count_of(folder / "a_leads")
+    return {"count_a_leads": count_a, "supply_ua": supply_of(folder, values) * 1e6}
+
+
 def figures(folder):
     folder = pathlib.Path(folder)
     count_a, values = count_of(folder / "a_leads")
@@ -130,11 +186,7 @@ def figures(folder):
     clock = read_wrdata(folder / "reference" / "clk_reference.txt", ["clk"])["clk"]
     settled = frequency(*clock, reference["vdd_v"] / 2, REFERENCE_START, REFERENCE_PERIODS)
 
-    # The ammeter reads current into the A-leads copy, iref included, over the counted period.
-    time, current = read_wrdata(folder / "a_leads" / "supply.txt", ["supply"])["supply"]
-    supply = average(time, current, values["strobe"] - 1 / values["tone"], values["strobe"])
-    if supply <= 0:
-        raise MeasureError(f"supply current {supply:g} A has the wrong sign")
+    supply = supply_of(folder, values)
     return {
         "count_a_leads": count_a,
         "count_b_leads": count_b,
@@ -152,8 +204,14 @@ def main():
         tone = spice_number(os.environ.get("SIGNOFF_TONE", "5k"))
         # --at probe=1 writes the ring tap, its gate and clk of both channel orders to probe.txt
         probes = PROBES if spice_number(os.environ.get("SIGNOFF_PROBE", "0")) else ()
-        simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], kit_cells, itd, tone, probes)
-        print_figures(figures(folder))
+        # --at orders=1 runs channel A leading alone, for make typ
+        orders = spice_number(os.environ.get("SIGNOFF_ORDERS", "2"))
+        if orders not in (1, 2):
+            raise MeasureError(f"orders must be 1 or 2, not {orders:g}")
+        runs = A_LEADS_ALONE if orders == 1 else RUNS
+        simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], kit_cells, itd, tone, probes,
+                 runs)
+        print_figures(figures_a_leads(folder) if orders == 1 else figures(folder))
     except (KeyError, MeasureError, OSError, subprocess.SubprocessError) as error:
         print(f"main_run: {error!r}", file=sys.stderr)
         return 1

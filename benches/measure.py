@@ -60,6 +60,18 @@ def frequency(time, value, level, start, periods):
     return periods / (edges[periods] - edges[0])
 
 
+def frequency_within(time, value, level, start, stop, periods):
+    """Average frequency over a whole number of periods after start, all of them before stop.
+
+    A ring slower than the window allows raises rather than borrowing edges from after stop.
+    """
+    edges = crossings(time, value, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < periods + 1:
+        raise MeasureError(f"only {len(edges)} rising edges from {start:g} to {stop:g} s, {periods + 1} needed")
+    return periods / (edges[periods] - edges[0])
+
+
 def count_edges(time, value, level, start, stop):
     """Rising crossings of level between start and stop."""
     edges = crossings(time, value, level, "rise")

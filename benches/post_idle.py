@@ -1,4 +1,4 @@
-"""Figures of the idle bench: for every window, gate fall, last clk edge and idle rise."""
+"""Figures of the idle bench: for every window, window_d to the first clk rise, and the last clk edge to idle."""
 
 import math
 import os
@@ -8,7 +8,7 @@ import numpy as np
 
 from measure import MeasureError, crossings, print_figures, read_values, read_wrdata
 
-WINDOWS = 10
+WINDOWS = 14
 
 
 def figures(folder):
@@ -16,7 +16,7 @@ def figures(folder):
     if "vdd_v" not in values:
         raise MeasureError("run.log lacks vdd_v")
     level = values["vdd_v"] / 2
-    data = read_wrdata(os.path.join(folder, "idle.txt"), ["gate", "clk", "idle"])
+    data = read_wrdata(os.path.join(folder, "idle.txt"), ["gate", "clk", "idle", "window_d"])
     time, gate = data["gate"]
     opens = crossings(time, gate, level, "rise")
     closes = crossings(time, gate, level, "fall")
@@ -26,6 +26,9 @@ def figures(folder):
     edges = np.sort(np.concatenate([crossings(clk_time, clk, level, edge) for edge in ("rise", "fall")]))
     idle_time, idle = data["idle"]
     idle_rises = crossings(idle_time, idle, level, "rise")
+    clk_rises = crossings(clk_time, clk, level, "rise")
+    window_time, window = data["window_d"]
+    window_rises = crossings(window_time, window, level, "rise")
 
     found = {}
     bounds = list(opens[1:]) + [math.inf]
@@ -36,7 +39,16 @@ def figures(folder):
         rises = idle_rises[(idle_rises > close) & (idle_rises < following)]
         if not len(rises):
             raise MeasureError(f"idle never rose after window {index}")
+        # the counter's direction flops must settle before the first counted (rising) clk edge
+        previous = closes[index - 1] if index else -math.inf
+        opening = window_rises[(window_rises > previous) & (window_rises <= start)]
+        if not len(opening):
+            raise MeasureError(f"window_d never rose before gate opening {index}")
+        counted = clk_rises[(clk_rises > opening[-1]) & (clk_rises < following)]
+        if not len(counted):
+            raise MeasureError(f"no rising clk edge in window {index}")
         found[index] = {
+            "setup_ns": (counted[0] - opening[-1]) * 1e9,
             "last_clk_ns": (inside[-1] - close) * 1e9,
             "idle_ns": (rises[0] - close) * 1e9,
             "stray_edges": int(np.count_nonzero(inside > rises[0])),
@@ -48,6 +60,7 @@ def figures(folder):
     figures.update({
         "last_clk_ns": max(window["last_clk_ns"] for window in found.values()),
         "idle_ns": min(window["idle_ns"] for window in found.values()),
+        "setup_ns": min(window["setup_ns"] for window in found.values()),
         "margin_ns": min(window["idle_ns"] - window["last_clk_ns"] for window in found.values()),
         "stray_edges": sum(window["stray_edges"] for window in found.values()),
     })

@@ -37,5 +37,6 @@ let half = v(vdd)[0] / 2
 meas tran skew_s trig v(cmp_a) val=$&half rise=1 targ v(cmp_b) val=$&half rise=1
 let skew_us = skew_s * 1e6
 echo "skew_us = $&skew_us"
+rusage time
 .endc
 .end

@@ -1,5 +1,7 @@
 standby: supply current of the whole front end after en drops inside an open window
 .include $ROOT/cells/itd_frontend.spice
+* the routed counter in kit cells, written by make from the flow's netlist
+.include $ROOT/build/flow/itd_counter.spice
 
 vdd vdd 0 {vdd}
 vsup vdd vdd_ip 0
@@ -19,11 +21,17 @@ vref vref_src 0 0.9
 rref vref_src vref 1k
 cref vref 0 10p
 
-xfront in_a in_b vref iref en t_low t_low t_high t_high t_low t_low cmp_a cmp_b window_d idle clk vdd_ip 0
+xfront in_a in_b vref iref en t_low t_low t_high t_high t_low halt cmp_a cmp_b window_d idle clk vdd_ip 0
 + itd_frontend
-xload_a cmp_a 0 0 vdd vdd cmp_a_load sky130_fd_sc_hd__inv_1
-xload_b cmp_b 0 0 vdd vdd cmp_b_load sky130_fd_sc_hd__inv_1
-xload_clk clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
+
+* The counter sits behind the ammeter, so its leakage is in the figure. Reset is released at
+* 2 us and strobe stays low, through kit buffers on the bench's own supply.
+vrst rst_src 0 pwl(0 0 2u 0 2.001u {vdd})
+vstrobe strobe_src 0 0
+xdrive_rst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
+xdrive_strobe strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_1
+xcounter clk rst_n strobe cmp_a cmp_b window_d idle q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ overflow halt vdd_ip 0 itd_counter
 
 .tran 1n 50u 0 50n
 

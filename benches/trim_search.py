@@ -7,10 +7,12 @@ then runs the best code once at the corner's supply and temperature.
 
 In each run the gate stays shut for the first 1.3 us, through most of the bias's settling (1.25
 to 1.48 us after en, which rises at 0.1 us), so the ring does not run through it; the frequency is
-taken over 16 periods from 2 us, after it.
+taken over 8 periods from 2 us, after it. Every run lasts long enough for those periods at
+6.2 MHz, the lowest frequency that any row on these reads admits.
 """
 
 import argparse
+import math
 import os
 import pathlib
 import subprocess
@@ -23,8 +25,13 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 GATE_OPEN = 1.3e-6
 SETTLE = 2.0e-6
-PERIODS = 16
-STOP = 4.5e-6
+# Eight periods read within 0.05 percent of sixteen (trim and drift runs of every corner), and
+# they halve the ring's running time after SETTLE, which drift pays at each of its points.
+PERIODS = 8
+# The ring's own code-12 row admits 6.2 MHz and drift 0.8 x 7.84 = 6.27 MHz. The first rising edge
+# after SETTLE can come a whole period late, and the last crossing needs a step after it.
+LOWEST_HZ = 6.2e6
+STOP = math.ceil((SETTLE + (PERIODS + 1) / LOWEST_HZ) / 10e-9 + 1) * 10e-9
 START_CODE = 12
 BASE_UNITS = 48
 MAX_RUNS = 8
@@ -82,6 +89,13 @@ def best_code(measured, target=TARGET_HZ):
     return min(sorted(measured), key=lambda code: abs(measured[code] - target))
 
 
+def settled_frequency(time, clock, supply):
+    """Frequency over PERIODS periods from SETTLE, in a run that must have lasted until STOP."""
+    if time[-1] < STOP * (1 - 1e-6):
+        raise MeasureError(f"run ends at {time[-1]:g} s, before {STOP:g} s")
+    return frequency(time, clock, supply / 2, SETTLE, PERIODS)
+
+
 def circuit(netlist, kit_cells):
     return f"""
 .include {netlist}
@@ -112,7 +126,7 @@ def session(folder, name, runs, header, netlist, kit_cells):
     for label, code, supply, temp in runs:
         # reset reloads the header's .temp, so the temperature is set after it
         lines += [f"alterparam code={code}", f"alterparam supply={supply}", "reset", f"option temp={temp}",
-                  f"tran 1n {STOP} 0 50n", f"wrdata {label}.txt v(clk)", "destroy all"]
+                  f"tran 1n {STOP:.6g} 0 50n", f"wrdata {label}.txt v(clk)", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -126,7 +140,7 @@ def session(folder, name, runs, header, netlist, kit_cells):
     measured = {}
     for label, code, supply, temp in runs:
         time, clock = read_wrdata(folder / f"{label}.txt", ["clk"])["clk"]
-        measured[label] = frequency(time, clock, supply / 2, SETTLE, PERIODS)
+        measured[label] = settled_frequency(time, clock, supply)
     return measured
 
 

@@ -10,7 +10,21 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-KIT_LIB = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+class KitError(Exception):
+    pass
+
+
+def kit_lib():
+    """The kit's combined model library under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    path = pathlib.Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"PDK_ROOT={root} has no {path.relative_to(root)}")
+    return path
 
 CORNERS = {"typical": ("tt", 1.8, 27), "slow_cold": ("ss", 1.62, -20), "fast_hot": ("ff", 1.98, 85)}
 DEVICES = {
@@ -35,7 +49,7 @@ def run_ngspice(deck, folder):
 
 def device_deck(device, kind, corner):
     process, vdd, temp = CORNERS[corner]
-    lines = [f"gm/ID sweep of {device} at {corner}", f".lib {KIT_LIB} {process}", f".temp {temp}"]
+    lines = [f"gm/ID sweep of {device} at {corner}", f".lib {kit_lib()} {process}", f".temp {temp}"]
     # Source at the rail of its type, drain at mid supply, gate swept.
     for index, length in enumerate(LENGTHS):
         area = WIDTH * 0.29
@@ -83,7 +97,7 @@ def device_table(device, corner, out):
 def ring_deck(corner):
     # The trim window is judged at 1.8 V and 27 C for every process corner.
     process, vdd, temp = CORNERS[corner][0], 1.8, 27
-    lines = [f"ring stage delay against current, {process} at 1.8 V and 27 C", f".lib {KIT_LIB} {process}", f".temp {temp}",
+    lines = [f"ring stage delay against current, {process} at 1.8 V and 27 C", f".lib {kit_lib()} {process}", f".temp {temp}",
              f".include {ROOT}/cells/itd_ring.spice", f".include {ROOT}/cells/itd_buf.spice",
              f".param iring={RING_CURRENTS[0]}", f"vdd vdd 0 {vdd}",
              "ven en 0 pwl(0 0 100n 0 101n {vdd})".replace("{vdd}", str(vdd)),
@@ -125,6 +139,11 @@ def main():
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
+    try:
+        kit_lib()
+    except KitError as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     jobs = [(device_table, device, corner) for device in DEVICES for corner in CORNERS]

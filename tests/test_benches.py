@@ -1,9 +1,7 @@
 import numpy as np
 import pytest
 
-import post_gated
 import main_run
-import post_resume
 import trim_search
 from measure import MeasureError
 from test_measure import bits_of, square
@@ -80,57 +78,6 @@ def test_deck_sets_parameters_and_root(tmp_path):
     assert str(main_run.ROOT) + "/cells/x.spice" in text
     with pytest.raises(MeasureError):
         main_run.deck(template, "h", "n", "k", {"code": 3})
-
-
-def test_gated_counts_edges_inside_the_gates(tmp_path):
-    (tmp_path / "run.log").write_text("vdd_v = 1.8\n")
-    time, clock = square(8e6, 58e-6, step=2e-9)
-    # ten 4 us gates of the same 8 MHz clock
-    gated = np.zeros_like(clock)
-    for index in range(10):
-        start = 8e-6 + 5e-6 * index
-        inside = (time >= start) & (time < start + 4e-6)
-        gated[inside] = clock[inside]
-    gated[(time > 2e-6) & (time < 6e-6)] = clock[(time > 2e-6) & (time < 6e-6)]
-    write_columns(tmp_path / "clk.txt", time, [gated])
-    found = post_gated.figures(tmp_path)
-    assert found["freq_mhz"] == pytest.approx(8.0, rel=1e-3)
-    assert found["gated_edges"] == 320
-    assert found["count_error"] == pytest.approx(0.0, abs=0.05)
-
-
-def test_resume_times_each_opening(tmp_path):
-    (tmp_path / "run.log").write_text("vdd_v = 1.8\n")
-    time = np.arange(0, 40e-6, 1e-9)
-    gate = np.zeros_like(time)
-    gate[(time > 1e-6) & (time < 3e-6)] = 1.8
-    opens = [5e-6 + 3e-6 * index for index in range(10)]
-    for start in opens:
-        gate[(time > start) & (time < start + 1e-6)] = 1.8
-    stages = [np.zeros_like(time) for _ in range(7)]
-    # stage 3 answers 7 ns after each opening, stage 5 after 12 ns but 15 ns on the fourth
-    passed = sum((time > start + 7e-9).astype(int) for start in opens)
-    stages[2] = 1.8 * (passed % 2)
-    for index, start in enumerate(opens):
-        later = 15e-9 if index == 3 else 12e-9
-        stages[4][(time > start + later) & (time < start + 2e-6)] = 1.8
-    supply = np.full_like(time, 0.5e-6)
-    supply[(time > 8.2e-6) & (time < 11e-6)] = 0.8e-6
-    write_columns(tmp_path / "resume.txt", time, [gate, supply] + stages)
-    found = post_resume.figures(tmp_path)
-    assert found["resume_ns"] == pytest.approx(7.0, abs=1.1)
-    assert found["resume_ns_0"] == pytest.approx(7.0, abs=1.1)
-    assert found["hold_ua"] == pytest.approx(0.8, abs=0.01)
-    assert found["hold_ua_0"] == pytest.approx(0.5, abs=0.01)
-
-
-def test_resume_needs_ten_openings(tmp_path):
-    (tmp_path / "run.log").write_text("vdd_v = 1.8\n")
-    time = np.arange(0, 10e-6, 1e-9)
-    gate = np.where((time > 1e-6) & (time < 3e-6), 1.8, 0.0)
-    write_columns(tmp_path / "resume.txt", time, [gate, gate] + [gate] * 7)
-    with pytest.raises(MeasureError):
-        post_resume.figures(tmp_path)
 
 
 def test_first_guess_is_proportional_to_the_ring_current():

@@ -144,3 +144,12 @@ def test_read_values_keeps_numbers_only(tmp_path):
     values = measure.read_values(path)
     assert values["qa0"] == 1.8
     assert "name" not in values
+
+
+def test_frequency_within_stays_inside_its_window():
+    time, value = square(6.2e6, 10e-6)
+    assert measure.frequency_within(time, value, 0.9, 2e-6, 6e-6, 22) == pytest.approx(6.2e6, rel=1e-4)
+    # 25 periods need edges past 6 us at 6.2 MHz, which frequency would borrow
+    assert measure.frequency(time, value, 0.9, 2e-6, 25) == pytest.approx(6.2e6, rel=1e-4)
+    with pytest.raises(MeasureError):
+        measure.frequency_within(time, value, 0.9, 2e-6, 6e-6, 25)

@@ -86,5 +86,6 @@ let standby_before_na = -idle_before*1e9
 let standby_na = -idle_after*1e9
 print iref_v iref_ua ring_ua ib_a_ua ib_b_ua vbn_v vbp_v supply_ua
 print settle_ns ring_1us_pct ring_2us_pct standby_before_na standby_na
+rusage time
 .endc
 .end

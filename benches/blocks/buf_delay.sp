@@ -68,5 +68,6 @@ echo "tap_rise_ns = $&tap_rise_ns"
 echo "tap_fall_ns = $&tap_fall_ns"
 echo "clk_rise_ns = $&clk_rise_ns"
 echo "clk_fall_ns = $&clk_fall_ns"
+rusage time
 .endc
 .end

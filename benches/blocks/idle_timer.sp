@@ -47,5 +47,6 @@ echo "hold1_ns = $&hold1_ns"
 echo "hold2_ns = $&hold2_ns"
 echo "open1_ns = $&open1_ns"
 echo "open2_ns = $&open2_ns"
+rusage time
 .endc
 .end

@@ -39,10 +39,16 @@ run
 let half = v(vdd)[0] / 2
 
 * 16 periods after the bias has settled
+* They end by 5.3 us down to the row's 6.2 MHz. A slower ring would reach past the hold at 7 us,
+* where the last stage's keeper can still finish an edge, so it prints no frequency and fails.
 meas tran t_first when v(tap)=$&half rise=1 td=2.5u
 meas tran t_last when v(tap)=$&half rise=17 td=2.5u
 let freq_mhz = 16 / (t_last - t_first) / 1e6
-echo "freq_mhz = $&freq_mhz"
+if t_last < 6.9e-6
+  echo "freq_mhz = $&freq_mhz"
+else
+  echo "ring_freq: the 17th rising tap crossing comes after the hold starts"
+end
 
 * supply currents over the same whole periods, then held and with en low
 meas tran ring_run avg i(vsup_ring) from=$&t_first to=$&t_last
@@ -57,5 +63,6 @@ echo "ring_ua = $&ring_ua"
 echo "buf_ua = $&buf_ua"
 echo "ring_hold_na = $&ring_hold_na"
 echo "ring_off_na = $&ring_off_na"
+rusage time
 .endc
 .end

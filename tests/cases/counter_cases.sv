@@ -9,6 +9,7 @@ module counter_cases;
     logic overflow;
     logic halt;
     integer failures = 0;
+    integer edges = 0, edges_before, extra;
     bit running = 0;
 
     itd_counter dut (
@@ -21,6 +22,8 @@ module counter_cases;
         #62.5;
         if (running) clk = ~clk;
     end
+
+    always @(posedge clk) edges = edges + 1;
 
     // window glue as the front end has it: XOR, delayed copy, gate held off by halt, and idle
     // once the gate has been low for a while
@@ -134,12 +137,35 @@ module counter_cases;
 
         // A window that never closes, as hysteresis mismatch can leave after a decaying tone:
         // the accumulator saturates, halt stops the ring and a strobe is still served.
+        // The strobe releases halt, so the ring runs again until the stuck window closes. We
+        // count those edges here and add them to the next window's expected count.
         reset_with(0, 0);
         cmp_a = 1;
         #300000;
+        edges_before = edges;
         expect_count("strobe in a stuck window", 2047, 2047, 1);
         cmp_b = 1;
         #500;
+        extra = edges - edges_before;
+        window(1, 20000);
+        expect_count("A first after a stuck window", 159 + extra, 161 + extra, 0);
+
+        reset_with(0, 0);
+        cmp_b = 1;
+        #300000;
+        edges_before = edges;
+        expect_count("strobe in a stuck window, B first", -2048, -2048, 1);
+        cmp_a = 1;
+        #500;
+        extra = edges - edges_before;
+        window(0, 20000);
+        expect_count("B first after a stuck window", -161 - extra, -159 - extra, 0);
+
+        // a second strobe with no window since the first reads zero
+        reset_with(0, 0);
+        window(1, 20000);
+        expect_count("strobe after a window", 159, 161, 0);
+        expect_count("strobe with no window since", 0, 0, 0);
 
         $display("failures = %0d", failures);
         $finish;

@@ -1,0 +1,6 @@
+# Timing repair on the built tree
+
+set ::clock_tree_built 1
+source $::env(ITD_SDC)
+repair_timing_helper
+detailed_placement
