@@ -64,8 +64,9 @@ doc/layout_%.png: build/gds/%.gds layout/plot.py
 flow:
 	$(PYTHON) flow/run.py
 
-# the routed counter as kit-cell transistors, for the standby testbench
-$(ROUTED): rtl/itd_counter.sv flow/config.mk flow/itd_counter.sdc flow/post_cts.tcl flow/run.py
+# the routed counter as kit-cell transistors, for decks that include it
+$(ROUTED): rtl/itd_counter.sv flow/config.mk flow/itd_counter.sdc flow/post_cts.tcl flow/pre_global_route.tcl \
+		flow/pre_detail_route.tcl flow/run.py
 	$(PYTHON) flow/run.py --route-only
 
 $(COUNTER_SPICE): $(ROUTED) flow/to_spice.py

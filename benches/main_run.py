@@ -27,10 +27,12 @@ STROBE_WAIT = 10e-6
 # The ring can run once the bias has settled after en rises at 0.1 us.
 RING_START = 1.4e-6
 # CPU time of one channel order's run at typical, one ngspice thread, with every core of our
-# 8-core machine busy: the A-leads run at ITD=-30u and 5 kHz took 1336 s for 63.6 us of ring
-# running (1770 timepoints a microsecond) and 153.4 us held (3 a microsecond).
+# 8-core machine busy. The A-leads run at ITD=-30u and 5 kHz took 1336 s for 63.6 us of ring
+# running (1770 timepoints a microsecond) and 153.4 us held (3 a microsecond). At ITD=-90u the
+# same 1720 timepoints a microsecond of running cost 7004 s for 184 us, 38 s a microsecond,
+# and the longer run sets the estimate.
 START_CPU_S = 10.0
-RUNNING_CPU_S_PER_US = 20.8
+RUNNING_CPU_S_PER_US = 38.0
 HELD_CPU_S_PER_US = 0.03
 SLOWER_MACHINE = 1.5
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

@@ -1,7 +1,5 @@
 standby: supply current of the whole front end after en drops inside an open window
 .include $ROOT/cells/itd_frontend.spice
-* the routed counter in kit cells, written by make from the flow's netlist
-.include $ROOT/build/flow/itd_counter.spice
 
 vdd vdd 0 {vdd}
 vsup vdd vdd_ip 0
@@ -21,23 +19,18 @@ vref vref_src 0 0.9
 rref vref_src vref 1k
 cref vref 0 10p
 
-xfront in_a in_b vref iref en t_low t_low t_high t_high t_low halt cmp_a cmp_b window_d idle clk vdd_ip 0
+xfront in_a in_b vref iref en t_low t_low t_high t_high t_low t_low cmp_a cmp_b window_d idle clk vdd_ip 0
 + itd_frontend
-
-* The counter sits behind the ammeter, so its leakage is in the figure. Reset is released at
-* 2 us and strobe stays low, through kit buffers on the bench's own supply.
-vrst rst_src 0 pwl(0 0 2u 0 2.001u {vdd})
-vstrobe strobe_src 0 0
-xdrive_rst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_1
-xdrive_strobe strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_1
-xcounter clk rst_n strobe cmp_a cmp_b window_d idle q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+ overflow halt vdd_ip 0 itd_counter
+xload_a cmp_a 0 0 vdd vdd cmp_a_load sky130_fd_sc_hd__inv_1
+xload_b cmp_b 0 0 vdd vdd cmp_b_load sky130_fd_sc_hd__inv_1
+xload_clk clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
 
 .tran 1n 50u 0 50n
 
 .control
 set num_threads=1
 save i(vsup) v(vdd) v(xfront.gate) v(xfront.tap)
+save v(clk) v(idle) v(cmp_a) v(cmp_b) v(window_d)
 save v(xfront.xring.n1) v(xfront.xring.n2) v(xfront.xring.n3) v(xfront.xring.n4) v(xfront.xring.n5) v(xfront.xring.n6)
 run
 let supply = v(vdd)[0]
@@ -52,8 +45,16 @@ echo "ring_mhz = $&ring_mhz"
 
 * standby current, settled
 meas tran standby_a avg i(vsup) from=40u to=50u
-let supply_na = standby_a * 1e9
-echo "supply_na = $&supply_na"
+let front_end_na = standby_a * 1e9
+echo "front_end_na = $&front_end_na"
+echo "vdd_v = $&supply"
+
+* the counter's inputs, settled
+meas tran clk_v avg v(clk) from=40u to=50u
+meas tran idle_v avg v(idle) from=40u to=50u
+meas tran cmp_a_v avg v(cmp_a) from=40u to=50u
+meas tran cmp_b_v avg v(cmp_b) from=40u to=50u
+meas tran window_d_v avg v(window_d) from=40u to=50u
 
 * every ring node near a rail, worst from 1 us after en drops
 let rail_n1 = half - abs(v(xfront.xring.n1) - half)
@@ -84,5 +85,6 @@ echo "rail_mv_n4 = $&rail_mv_n4"
 echo "rail_mv_n5 = $&rail_mv_n5"
 echo "rail_mv_n6 = $&rail_mv_n6"
 echo "rail_mv_out = $&rail_mv_out"
+rusage time
 .endc
 .end

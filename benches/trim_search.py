@@ -96,10 +96,9 @@ def settled_frequency(time, clock, supply):
     return frequency(time, clock, supply / 2, SETTLE, PERIODS)
 
 
-def circuit(netlist, kit_cells):
+def circuit(netlist):
     return f"""
 .include {netlist}
-.include {kit_cells}
 .param code=12 supply={TRIM_VDD}
 vdd vdd 0 {{supply}}
 ven en 0 pwl(0 0 100n 0 101n {{supply}})
@@ -119,15 +118,15 @@ xload clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
 """
 
 
-def session(folder, name, runs, header, netlist, kit_cells):
+def session(folder, name, runs, header, netlist):
     """One ngspice session: each run is (label, code, supply, temp)."""
-    lines = [f"trim search {name}", f".include {header}", circuit(netlist, kit_cells), ".control",
+    lines = [f"trim search {name}", f".include {header}", circuit(netlist), ".control",
              "set num_threads=1", "save v(clk)"]
     for label, code, supply, temp in runs:
         # reset reloads the header's .temp, so the temperature is set after it
         lines += [f"alterparam code={code}", f"alterparam supply={supply}", "reset", f"option temp={temp}",
                   f"tran 1n {STOP:.6g} 0 50n", f"wrdata {label}.txt v(clk)", "destroy all"]
-    lines += ["quit", ".endc", ".end"]
+    lines += ["rusage time", "quit", ".endc", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     log = folder / f"{name}.log"
@@ -144,7 +143,7 @@ def session(folder, name, runs, header, netlist, kit_cells):
     return measured
 
 
-def search(folder, header, netlist, kit_cells, point=None):
+def search(folder, header, netlist, point=None):
     """Best code at 1.8 V and 27 C, its frequency there and, if asked, at point (supply, temp)."""
     measured = {}
     codes = [START_CODE]
@@ -153,15 +152,15 @@ def search(folder, header, netlist, kit_cells, point=None):
         if len(measured) + len(codes) > MAX_RUNS:
             raise MeasureError(f"no bracket after {len(measured)} codes: {sorted(measured)}")
         runs = [(f"code_{c}", c, TRIM_VDD, TRIM_TEMP) for c in codes]
-        found = session(folder, f"search_{step}", runs, header, netlist, kit_cells)
+        found = session(folder, f"search_{step}", runs, header, netlist)
         measured.update({c: found[f"code_{c}"] for c in codes})
         codes = next_codes(measured)
         step += 1
     best = best_code(measured)
     result = {"code": best, "freq_mhz": measured[best] / 1e6, "codes_simulated": len(measured)}
     if point:
-        moved = session(folder, "point", [(f"point_{best}", best, point[0], point[1])], header, netlist,
-                        kit_cells)[f"point_{best}"]
+        moved = session(folder, "point", [(f"point_{best}", best, point[0], point[1])], header,
+                        netlist)[f"point_{best}"]
         result["point_mhz"] = moved / 1e6
         result["drift_pct"] = 100 * abs(moved - measured[best]) / measured[best]
     return result
@@ -175,11 +174,10 @@ def main():
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        kit_cells = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         point = None
         if args.mode == "drift":
             point = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-        print_figures(search(folder, header, netlist, kit_cells, point))
+        print_figures(search(folder, header, netlist, point))
     except (KeyError, ValueError, MeasureError, subprocess.TimeoutExpired) as error:
         print(f"trim_search: {error!r}", file=sys.stderr)
         return 1

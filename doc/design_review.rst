@@ -105,9 +105,7 @@ Findings of the first review
      - medium
      - The testbench switches iref off with en, and the bias pulls its nodes to their off rails.
      - standby row (stretch)
-     - Met on the schematic: 146 nA at fast_hot and 85 C (``signoff sim`` of the standby
-       testbench, 2026-12-21). The counter is not in the testbench as transistors yet, so its
-       leakage is missing from the figure.
+     - STANDBY_STATUS
    * - DR11
      - Range statement wrong: at 5 kHz a window cannot exceed 100 us.
      - low
@@ -140,8 +138,9 @@ four more cases. Each held for the plan as written.
    * - R2
      - Both comparators switch together, so no window stores the new common level and the next
        window counts with the wrong sign.
-     - The level is a set/reset latch that needs no window: set with both lines high, cleared
-       with both low.
+     - The level was a set/reset latch that needed no window. The flops-only counter takes the
+       direction from one flop on each edge of each line, each sampling the other line, so no
+       stored level is needed (DR22).
      - review_cases row, coincident rise and fall followed by a window of each sign: passes.
    * - R3
      - A strobe can copy the accumulator while a clk edge is changing it, and a drifting held
@@ -150,8 +149,10 @@ four more cases. Each held for the plan as written.
        edge can still be in flight through the starved buffer then, 23 to 34 ns after the tap
        crossing, so a strobe within about 40 ns of a window's end can still race it. A held tap
        is kept by the keepers, not by the logic.
-     - review_cases row: a strobe inside a window passes. Stray clk edges while idle are counted
-       (a listed miss). Still open.
+     - review_cases row: a strobe inside a window passes, and so does "stray edges while idle",
+       because the accumulator ignores clk while idle. The strobe's race with an edge in flight
+       is covered by idle_order: idle rises only after the last clk edge of every window, at
+       every corner. Fixed.
    * - R4
      - A window that stays open after a tone dies away holds off every strobe.
      - A saturated accumulator raises ``halt``, which closes the ring's gate and lets a waiting
@@ -255,6 +256,110 @@ settings. Each finding came with a failing case.
      - The counter cannot be timed by the flow: a latch, and a self-timed strobe pulse that
        clears the count asynchronously.
      - high
-     - Flops only, each on one declared clock, reset only from rst_n.
+     - Flops only, each on one declared clock, reset only from rst_n. The protocol is DR22's.
      - the flow's setup and hold slack; logic bench; review_cases
-     - Open until the flow is built (its rows are in ``signoff/pending``).
+     - Fixed. Yosys finds no latch or loop (51 flops), and the routed counter meets
+       setup_slack, hold_slack and route_violations (``flow`` bench, figures in the README).
+       The logic bench around the model is not built yet.
+
+Findings of the review of the drawn core
+----------------------------------------
+
+The landed design with its ring, bias, buffer and hold timer drawn was read again: cells,
+testbenches, post scripts, configurations, layouts and the pending list, with a clean-clone CI
+run and ``make typ`` tried on a fresh clone. Figures marked CI come from the CI run named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 28 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR19
+     - The resumption testbench visits one or two of the ring's 14 held states, because every
+       run between holds lasts the same 263.5 ns. All ten openings at fast_hot read 10.122 ns.
+     - high
+     - A command bench (``benches/resume.py``) closes 14 holds from the tap crossings of a
+       first run, the j-th (j + 0.5) stage delays after a crossing, reruns a hold that missed
+       its state, and fails unless 14 distinct states were held. It prints for each opening
+       the node that crosses first and its direction, and the hold current of each state.
+     - gate_resumption row at the three corners; pytest of the planner and the state check
+     - Fixed, extracted: RESUME_STATUS
+   * - DR20
+     - The gated row passes by the luck of the ring's start phase: each hold costs ring time,
+       and all nine holds close at the same phase. Gates are 4.001 us, not 4.000.
+     - high
+     - Gates of exactly 4.000 us at mid-supply at the ring's gate pin. The post script reads
+       the ring's fractional phase at the first opening and the last close, and prints the
+       phase-continuous count, the loss per hold and, as the row's figure, the count error at
+       the worst start phase.
+     - gated_count row at the three corners; ``benches/blocks/ring_loss.py``
+     - GATED_STATUS
+   * - DR21
+     - Frequency reads are sized for 8 MHz, so an in-spec ring that drifts 15 to 20 percent
+       fails its testbench.
+     - medium
+     - Every read sized from 6.2 MHz: trim and drift read 8 periods from 2.0 us in 3.47 us
+       runs, the gated free run 22 periods between 2 and 6 us, the ring's own testbench 16
+       periods ending by 5.3 us.
+     - pytest of each read at 6.2 MHz, and a run that stops too early fails
+     - Fixed.
+   * - DR22
+     - The counter's flops-only form cannot clear after saturation, because no clk edge comes
+       while idle or halted; the separations that the asynchronous crossings rely on are not
+       measured.
+     - high
+     - The clear takes effect at the next counted clk edge (a toggle from the strobe or idle
+       side, stable while clk runs because transfers happen only while idle), halt falls as
+       soon as a transfer is pending, and the direction comes from flops on the comparator
+       lines. The SDC declares five asynchronous clock groups. The idle testbench measures
+       window_d rising to the first rising clk edge and the last clk edge to idle, over 14
+       windows, at every corner.
+     - review_cases (after the stuck-window strobe, a 20 us window of each sign reads +160 and
+       -160); rows direction_setup and idle_order at the three corners; the flow's slack
+     - SEPARATIONS_STATUS
+   * - DR23
+     - ``make typ`` fails on a fresh clone for want of the merged bias extraction.
+     - high
+     - ``typ`` depends on the drawn blocks and the merged extraction.
+     - ``.ci/run`` checks that ``make -n typ`` on a clean tree runs every drawing script and the
+       extraction before the main testbench
+     - Fixed. The two long ``make typ`` runs below started from trees without ``build/``.
+   * - DR24
+     - signoff marks gated_count and gate_resumption "met on the schematic" because the kit
+       cells in those decks come from their SPICE.
+     - medium
+     - The kit cells that drive the ring's gate or load clk (``buf_2``, ``dfrtp_1``) are taken
+       from the kit's layout, extracted (``parasitics = "c"``), in every deck and in the cell
+       lists of the resume, trim and drift command benches, which no longer include the kit's
+       SPICE for them. The README copies signoff's status words.
+     - signoff's table for gated_count, gate_resumption, frequency and drift
+     - STATUS_WORDS
+   * - DR25
+     - CI's CPU grows past what a 2-core machine can take once the model, the flow and the
+       longer testbenches are added.
+     - medium
+     - Drift reads 8 periods in shorter runs (776 against 1071 CPU-s at typical, same drift
+       figures within 0.02 percent), the main deck's step cap is 1 us through the holds, and
+       the idle testbench's windows last 0.4 us. CI prints each bench's simulation time.
+     - CI's CPU total against the base measured on the same machine
+     - CPU_STATUS
+   * - DR26
+     - ``sizing/tables.py`` falls back to a fixed machine path when PDK_ROOT is unset.
+     - low
+     - It fails before simulating, with a message naming PDK_ROOT.
+     - pytest with PDK_ROOT unset and with a root that has no kit
+     - Fixed.
+   * - DR27
+     - ``make typ`` stops at the main testbench's 45-minute limit in the upper half of its range.
+     - high
+     - ``make typ`` runs only the A-leading order that it prints, prints an estimate of its
+       run time first, and the main testbench's limit is 180 minutes, over the 128 minutes
+       estimated for 120 us at 1 kHz on a machine 1.5 times slower than ours.
+     - ``make typ`` at 120 us and 1 kHz, and at -90 us and 5 kHz
+     - TYP_STATUS

@@ -266,3 +266,56 @@ so the ring's running time was cut where no row depends on it: the resumption te
 2.1 periods between holds instead of 8.1 (worst resumption 13.265 ns at slow_cold in the CI
 run of 61424af against 13.264 ns in that of 18555f9, extracted), the standby testbench opens its window 3 us before en drops instead of 10 us,
 and the trim runs and the main testbench's gate-open reference stop at 4.5 and 6 us.
+
+Gated and resumption testbenches sampled by luck
+------------------------------------------------
+
+Every gate of the gated testbench lasts a whole number of ring periods plus the same fraction,
+so all nine holds closed at the same phase and the count landed just under its expectation by
+the luck of the ring's start phase (320 against 320.20 at typical, 256 against 256.45 at
+slow_cold in the CI run of 5e75ea2). The resumption testbench's runs between holds all lasted
+263.5 ns, so it visited one or two of the ring's 14 held states. The gated post script now reads
+the ring's fractional phase at the first opening and the last close from the clk edges around
+them, prints the loss per hold and judges the count at the worst start phase, and its gates are
+4.000 us at mid-supply where they were 4.001 us. The resumption testbench is a command bench
+that closes its holds from the tap crossings of a first run, so that every state is held once,
+and it fails unless 14 distinct states were held.
+
+Frequency reads that could not read a slow ring
+-----------------------------------------------
+
+The trim, drift and gated free-run reads took 16 or 24 periods in runs sized for 8 MHz, so they
+could not read a ring below about 6.8 MHz (trim and drift) or 6.25 MHz (gated), while the drift
+row admits 6.27 MHz and slow_cold's code-12 ring runs at 6.41 MHz. A check that can't run fails,
+so an in-spec ring would have failed its testbench. Each read is now sized from 6.2 MHz: trim
+and drift read 8 periods from 2.0 us in runs of 3.47 us (8 periods read 0.000 to 0.044 percent
+above 16 on the stored waveforms of the CI run of 5e75ea2 at the three corners), the gated free
+run 22 periods between 2 and 6 us, and the ring's own testbench 16 periods ending by 5.3 us.
+Each has a pytest at 6.2 MHz.
+
+make typ failed on a fresh clone and timed out in the upper half of its range
+-----------------------------------------------------------------------------
+
+``make typ`` built only the RTL, so on a fresh clone the run stopped for want of the merged bias
+extraction, and the main testbench's 45-minute limit stopped 100 us at 1 kHz, 80 us at 5 kHz and
+-60 us at 2 kHz with no count. ``typ`` now depends on the drawn blocks and the extraction (CI
+checks ``make -n typ`` on a clean tree), runs only the A-leading order that it prints, caps the
+main deck's step at 1 us through the holds, prints an estimate of its run time first, and the
+main testbench's limit is 180 minutes. On ITD=-30u at 5 kHz, typical, the A-leading run read
+-480 before and after, with 115,937 and 113,114 timepoints; the whole of ``make typ`` went from
+three runs of 3162 CPU-s in all to one of 1336 s (``signoff sim`` runs of 2026-12-21 with every
+core busy). The rest of the cost is the ring itself: about 1770 timepoints a microsecond of
+running, with device evaluation 74 percent of the run time, so saved vectors and the bridge and
+d_cosim events had little left to give. Two slips were met on the way. A first estimate option
+took a negative ITD for an option (``--estimate -30u 5k``), so it is written ``--itd=-30u``. A
+first too-early case of the window test still fitted 8 periods before the old 4.5 us stop, so it
+passed; it now ends 0.1 us before the stop time.
+
+CPU times from a loaded machine
+-------------------------------
+
+Two runs of the same deck side by side read 1712 and 1367 CPU-s with the same count of
+timepoints, because the shared cores were loaded unevenly. Run costs in these notes are therefore
+compared by timepoints, and CPU only between runs made at the same time. The review's 0.5
+CPU-minutes for each microsecond of ring running was read on such a machine; the A-leading run at
+-30 us measured 20.8 s a microsecond, about 0.35 CPU-minutes.

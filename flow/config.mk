@@ -22,16 +22,23 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# The tree builder takes the logic that idle and the comparator lines feed as data for clock
-# sinks and balances its latency with delay buffers. With its default clkbuf_16 that added 98
-# large buffers, whose leakage counts in standby, so the tree is built from clkbuf_2.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
-export CTS_CLUSTER_SIZE = 40
-export CTS_CLUSTER_DIAMETER = 100
+# The tree builder took the gates that idle and the comparator lines feed as sinks with an
+# insertion delay, and balanced the flops against them with 74 delay buffers, which more than
+# doubled the detailed routing time. The clocks are asynchronous to each other, so latency is not
+# balanced, and trees are built only on the five clock inputs, from clkbuf_2, whose leakage
+# counts in standby.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 40 \
+	-sink_clustering_max_diameter 100 -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay \
+	-clk_nets {clk strobe idle cmp_a cmp_b}
 
 # The SDC propagates the clocks once the tree is built, so timing is repaired after it, not in
 # the stock CTS step.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_SOURCES)post_cts.tcl
+
+# routing
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_SOURCES)pre_global_route.tcl
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_SOURCES)pre_detail_route.tcl
+export DETAILED_ROUTE_ARGS = -no_pin_access -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 
 export OR_SEED = 1

@@ -133,7 +133,7 @@ def test_search_brackets_a_known_law(monkeypatch, tmp_path, law, best, runs):
         return {label: law(code) * (1.05 if supply != 1.8 else 1.0) for label, code, supply, temp in runs_}
 
     monkeypatch.setattr(trim_search, "session", fake_session)
-    found = trim_search.search(tmp_path, "header", "netlist", "cells", point=(1.98, 85.0))
+    found = trim_search.search(tmp_path, "header", "netlist", point=(1.98, 85.0))
     assert found["code"] == best
     assert found["codes_simulated"] == runs
     assert found["drift_pct"] == pytest.approx(5.0)

@@ -64,12 +64,13 @@ The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot:
 | itd_buf | tap-to-clk delay, slower edge | at most 40 ns | 13.5, 15.5, 15.6 ns |
 | itd_idle | hold time after the gate falls | at least 300 ns | 1022, 737, 1318 ns |
 
-`make typ ITD=20u F=5k` is the typical main run above and prints 320. `make typ ITD=-30u F=5k`
-printed -480 (B leading +480, 480.33 expected from the settled 8.0055 MHz, count error 0.33;
-drawn ring, buffer, timer and bias, 2026-12-21, 13 minutes of wall time and 27 CPU-minutes).
+`make typ ITD=20u F=5k` runs the A-leading order of the typical main run above and prints 320.
+MAKE_TYP_RESULTS
 
 Every testbench that holds the ring runs with `klu reltol=1e-4 trtol=1` (the `[spice]` options of
-every configuration) and a 50 ns step cap. On the drawn ring and bias, the gated testbench at
+every configuration) and a 50 ns step cap, except the main testbench, whose step may grow to 1 us
+in its long holds (the typical main run read the same counts and settled frequency with 2.4
+percent fewer timepoints). On the drawn ring and bias, the gated testbench at
 slow_cold on these settings reads the settled frequency 0.018 percent from a 0.2 ns run, with the
 same edges in every gate; at typical it reads 0.120 percent slow, with the same total of edges and
 four gates trading an edge with a neighbour. The first cut's fixed 10 ns limit had missed the gated
@@ -110,8 +111,9 @@ The plots are `doc/layout_itd_*.png`, made by `layout/plot.py` from the built GD
 ## Tools
 
 The project needs these on the machine: ngspice 45 with d_cosim and Icarus's `ivlng` library,
-Icarus Verilog, Python 3 with numpy and pytest (`requirements.txt`), GNU make, the sky130A PDK
-under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/itd.toml` judges
+Icarus Verilog, Yosys with its slang front end and OpenROAD-flow-scripts under `$FLOW_HOME`,
+Python 3 with numpy and pytest (`requirements.txt`), GNU make, the sky130A PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/itd.toml` judges
 every row of the specification at the typical, slow_cold and fast_hot corners and prints a
 verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending` with its reason.
@@ -125,16 +127,19 @@ make typ ITD=20u F=5k    # count of one period with channel A leading, main test
 make test                # unit tests, the counter's cases, and signoff run on every configuration
 ```
 
-`make typ` prints the count only, 320 for the defaults at typical, and prints it whatever the
-row's verdict, which belongs to `signoff run`. The testbench places its strobes from the tone
-period, so both counted windows fall inside the counted period for an ITD of either sign up to
-90 us at 5 kHz and 120 us at 1 kHz and 2 kHz (`main_run.placement`, covered by pytest). It takes
-13 minutes at ITD=-30u on an otherwise idle 8-core machine, the two channel orders and the
-gate-open reference running side by side.
+`make typ` builds the drawn blocks and the bias extraction it needs, prints an estimate of its
+run time, runs the main testbench at typical with channel A leading alone (CI's main testbench
+runs both orders and the gate-open reference), and prints the count whatever the row's verdict,
+which belongs to `signoff run`. The testbench places its strobes from the tone period, so both
+counted windows fall inside the counted period for an ITD of either sign up to 90 us at 5 kHz
+and 120 us at 1 kHz and 2 kHz (`main_run.placement`, covered by pytest). The run time grows
+with the ring's running time, 2 x |ITD| a period: measured run times are in the results above,
+and the main testbench's limit is 180 minutes.
 
-Four more targets run outside CI and record what they find:
+Five more targets run outside CI and record what they find:
 
 ```
+make flow       # the counter through the stock OpenROAD flow, with its slack and violations
 make layout     # gdstk drawings, then DRC, LVS and extraction of each drawn block through signoff
 make corners    # block testbenches at the three corners and the crossings, into doc/corners.rst
 make mc         # trim law under mismatch, 30 fixed-seed samples (doc/trim_mismatch.rst)
@@ -143,7 +148,9 @@ make mc         # trim law under mismatch, 30 fixed-seed samples (doc/trim_misma
 `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables and the ring into
 stage-delay tables under `build/tables`, and `sizing/size.py` prints the first-cut sizes and
 checks each corner's code-12 frequency against the trim window. `.ci/run` installs the Python
-packages, runs `make test` and prints the CPU time that it took.
+packages, checks that `make -n typ` on a clean tree builds what it simulates, runs `make test`,
+and prints each bench's simulation time (`benches/bench_cpu.py`, from the `rusage time` line
+that every deck prints) and the CPU time of the whole run.
 
 Two studies run outside CI and are recorded in `doc/`. `python3 benches/convergence.py --corner
 slow_cold` runs the gated testbench on several transient settings side by side and prints the
@@ -168,6 +175,35 @@ after it did (about 22 minutes, recorded under DR7 in `doc/design_review.rst`).
 | clk | output | shaped, inverted ring tap into sky130_fd_sc_hd |
 | vdd, vss | supply | 1.62 V to 1.98 V, -20 C to 85 C |
 
+## Counter
+
+`rtl/itd_counter.sv` has flops only, each clocked by one of five clocks: clk (the ring), strobe,
+idle, cmp_a and cmp_b. Asynchronous reset comes only from rst_n. Nothing is timed between the
+clocks, so every crossing relies on an order of events that the analog side guarantees:
+
+| Crossing | What makes it safe | Checked by |
+|---|---|---|
+| direction (cmp_a, cmp_b flops) into the accumulator | the direction changes only at a window's opening edge, and the first counted clk edge comes later | row direction_setup: window_d rising to the first rising clk edge |
+| accumulator into count (strobe, idle flops) | transfers happen only while idle, when no clk edge comes | row idle_order: idle rises after the last clk edge of every window |
+| clear request into the accumulator | the request toggles only while idle and is taken at the next counted clk edge, which counts from zero | review_cases |
+| halt out to the gate | halt is the saturated flag with no transfer pending, and an epoch flop keeps it free of glitches | review_cases (stuck window, then a 20 us window of each sign) |
+
+The direction comes from four flops, one on each edge of each comparator line. Each samples the
+other line, which is steady when its own line switches, so coincident edges of both lines and a
+reset released at any levels still give the next window the right sign. A strobe while idle
+transfers at once; a strobe inside a window leaves a request that idle's next rise serves. A
+saturated accumulator raises halt, which stops the ring, and halt falls as soon as a transfer is
+pending, so a window that never closes still lets a strobe through. window_d stays in the port
+list for the glue's sake but the counter does not use it.
+
+`flow/run.py` takes the counter through the kit's stock OpenROAD flow on sky130_fd_sc_hd (config
+and SDC in `flow/`). The ring reaches at most 14.1 MHz at code 31 for a ring trimmed at code 7
+(fast_hot) with 20 percent of drift, and 16.1 MHz even for one trimmed at code 0, so the SDC
+declares it at 50 ns (20 MHz). The strobe, idle and comparator-line clocks get the same period,
+and all five are asynchronous groups. The `flow` bench times the routed
+netlist with OpenSTA at the slow and the fast Liberty corner, one corner at a time with a 5
+percent derate, and counts routing and antenna violations.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -175,6 +211,7 @@ after it did (about 22 minutes, recorded under DR7 in `doc/design_review.rst`).
 | `cells/` | itd_comp, itd_ring, itd_buf, itd_bias, itd_idle and the top level itd_frontend |
 | `layout/` | the gdstk primitives (`sky130.py`), one drawing script a block, the script that merges the extracted bias's parallel devices, and the plot script |
 | `rtl/` | the counter |
+| `flow/` | the counter's OpenROAD configuration, SDC, timing script, flow script and the routed netlist's converter to SPICE |
 | `benches/` | the sign-off testbenches, their post scripts and measurement code; `blocks/` holds each block's own testbenches |
 | `sizing/` | table sweeps and the sizing script |
 | `signoff/` | the system configuration, one configuration a drawn block, the locked limits and the pending list |
