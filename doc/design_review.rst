@@ -105,7 +105,11 @@ Findings of the first review
      - medium
      - The testbench switches iref off with en, and the bias pulls its nodes to their off rails.
      - standby row (stretch)
-     - STANDBY_STATUS
+     - The standby bench runs the front end's deck and then the routed counter alone, as kit-cell
+       transistors with its inputs at their standby levels, at each corner at 85 C, and adds the
+       two currents. With the first routed netlist it read 241.8 nA at fast_hot (the stretch
+       row missed) on a ring whose attempt-2 redraw leaked more (front end 188.6 nA against
+       151.8 nA as drawn), and 34.7 nA at typical. The figures of the CI run are in the README.
    * - DR11
      - Range statement wrong: at 5 kHz a window cannot exceed 100 us.
      - low
@@ -289,7 +293,10 @@ README.
        its state, and fails unless 14 distinct states were held. It prints for each opening
        the node that crosses first and its direction, and the hold current of each state.
      - gate_resumption row at the three corners; pytest of the planner and the state check
-     - Fixed, extracted: RESUME_STATUS
+     - Fixed, extracted: 11.70, 13.25 and 10.85 ns at typical, slow_cold and fast_hot, with 14
+       distinct states held at each (``signoff sim`` runs of 2026-12-21). Hold current at most
+       1.3 nA at typical and slow_cold and 81 nA at fast_hot. Fast_hot needed all three
+       placement runs.
    * - DR20
      - The gated row passes by the luck of the ring's start phase: each hold costs ring time,
        and all nine holds close at the same phase. Gates are 4.001 us, not 4.000.
@@ -299,7 +306,12 @@ README.
        phase-continuous count, the loss per hold and, as the row's figure, the count error at
        the worst start phase.
      - gated_count row at the three corners; ``benches/blocks/ring_loss.py``
-     - GATED_STATUS
+     - Row met, extracted: 0.80, 1.45 and 0.55 counts at typical, slow_cold and fast_hot
+       (``signoff sim`` runs of 2026-12-21). The loss per hold is 2.43, 10.77 and -5.45 ns (a
+       gain), so the plan's 5 ns budget is missed at slow_cold. Its cause and three recorded
+       attempts are in ``doc/failures.rst``, and it stands in ``signoff/pending``. A sweep of 40
+       close phases reads a mean loss of 5.62 ns at slow_cold, from -9.61 to +13.98 ns, so the
+       row's single phase a corner is one point of a sawtooth.
    * - DR21
      - Frequency reads are sized for 8 MHz, so an in-spec ring that drifts 15 to 20 percent
        fails its testbench.
@@ -322,7 +334,12 @@ README.
        windows, at every corner.
      - review_cases (after the stuck-window strobe, a 20 us window of each sign reads +160 and
        -160); rows direction_setup and idle_order at the three corners; the flow's slack
-     - SEPARATIONS_STATUS
+     - Fixed. review_cases passes its 15 cases, the DR22 case included. On the 14 windows of
+       the idle testbench, window_d rising to the first rising clk edge took at least 43.5 ns at
+       typical and 50.1 ns at fast_hot, against a 10 ns row, and idle rose at least 1017.9 and
+       1118 ns after the last clk edge (``signoff sim`` runs of 2026-12-21, ring, buffer, timer
+       and bias extracted, comparators schematic). The figures of every corner are in the CI
+       run named in the README.
    * - DR23
      - ``make typ`` fails on a fresh clone for want of the merged bias extraction.
      - high
@@ -339,7 +356,8 @@ README.
        lists of the resume, trim and drift command benches, which no longer include the kit's
        SPICE for them. The README copies signoff's status words.
      - signoff's table for gated_count, gate_resumption, frequency and drift
-     - STATUS_WORDS
+     - Fixed. The resume, trim and gated testbenches at typical and slow_cold read "met" in
+       ``signoff sim`` runs of 2026-12-21; the README copies the CI run's table.
    * - DR25
      - CI's CPU grows past what a 2-core machine can take once the model, the flow and the
        longer testbenches are added.
@@ -348,7 +366,8 @@ README.
        figures within 0.02 percent), the main deck's step cap is 1 us through the holds, and
        the idle testbench's windows last 0.4 us. CI prints each bench's simulation time.
      - CI's CPU total against the base measured on the same machine
-     - CPU_STATUS
+     - Measured: the base CI run of 5e75ea2 on this machine took 236.5 core-minutes and 33.2
+       minutes of wall time. The run with this work is in the README.
    * - DR26
      - ``sizing/tables.py`` falls back to a fixed machine path when PDK_ROOT is unset.
      - low
@@ -362,4 +381,6 @@ README.
        run time first, and the main testbench's limit is 180 minutes, over the 128 minutes
        estimated for 120 us at 1 kHz on a machine 1.5 times slower than ours.
      - ``make typ`` at 120 us and 1 kHz, and at -90 us and 5 kHz
-     - TYP_STATUS
+     - Fixed, typical, drawn blocks extracted, every core of the machine busy: -90 us at 5 kHz
+       printed -1441 (1441.0 expected) in 122 minutes, and 120 us at 1 kHz printed 1922
+       (1921.3 expected) in 163 minutes (``make typ`` of 2026-12-21, README).

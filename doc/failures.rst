@@ -319,3 +319,79 @@ timepoints, because the shared cores were loaded unevenly. Run costs in these no
 compared by timepoints, and CPU only between runs made at the same time. The review's 0.5
 CPU-minutes for each microsecond of ring running was read on such a machine; the A-leading run at
 -30 us measured 20.8 s a microsecond, about 0.35 CPU-minutes.
+
+Loss per hold over the plan's 5 ns at slow_cold
+-----------------------------------------------
+
+The repaired gated testbench reads a loss of 10.77 ns a hold at slow_cold against the plan's
+budget of 5 ns (2.43 ns at typical and a gain of 5.45 ns at fast_hot; ``signoff sim`` runs of
+2026-12-21, extracted). A short study (``benches/blocks/ring_loss.py``, the gated deck cut after
+four gates, with and without 3 pF on vbn and vbp) showed that the kicks of the gate switches into
+the bias lines play no part, and the node waveforms showed the cause. While the ring runs, each
+keeper's PMOS feedback branch sits precharged to vdd because kb is clamped low, and when hold_b
+falls XKPF dumps that charge on the node (0.14 to 0.2 V up at slow_cold); the sense inverter's
+switch adds a second kick. Nodes well below the sense threshold were therefore rounded up, and a
+restart from a rail costs 0.79 to 1.23 stage delays against one in the free run. The loss
+depends on where the close falls within its state. A sweep of 40 holds at spread phases
+(``benches/blocks/hold_phase.py``, extracted) reads a mean of 5.62 ns at slow_cold (-9.61 to
++13.98 ns) and 2.93 ns at fast_hot (-4.91 to +12.81 ns), so the gated testbench, whose holds all
+close at one phase a corner, samples one point of a sawtooth. Three attempts were made and none
+is kept:
+
+1. The enable switches of the sense inverter moved to its kb side, to remove the second kick.
+   Tried on the extracted netlist with its gate nets swapped, not drawn. The sweep's mean loss
+   went from 7.14, 6.09 and 0.71 ns to 6.09, 5.56 and 3.84 ns at typical, slow_cold and
+   fast_hot (12 holds), the range stayed 16 to 19 ns, and the ring ran 0.3 percent faster.
+   Dropped, because the feedback branch's kick remained.
+2. The stage switches turn off some nanoseconds after the gate falls, timed by a node charged
+   from a copy of the vbp diode, while hold still follows the gate, so the kick lands while the
+   ring still drives the node. On the study the means became -1.59, +1.57 and +0.63 ns. Drawn,
+   the ring passed its own sign-off (code 12 at 8.077, 6.456 and 7.634 MHz), but 12.5 fF of
+   wiring on the delay node tripled the extra run, and the gated testbench read -11.53 ns a
+   hold at slow_cold and -14.84 ns at fast_hot, missing the row (1.547 and 1.553 counts).
+   Dropped.
+3. Attempt 2 redrawn with the delay node's tracks only between their vias. DRC, LVS and
+   extraction passed. The gated testbench read 2.39, -0.05 and -5.44 ns a hold and count
+   errors of 0.802, 0.544 and 0.546 at typical, slow_cold and fast_hot, and the 40-hold sweep
+   -1.48 ns at slow_cold (-8.32 to +5.92 ns). It was not kept, because the resumption testbench
+   places each close (j + 0.5) stage delays after a tap crossing, and with the delayed turn-off
+   the ring moves on by up to a stage, so it held only 0 and 2 distinct states at slow_cold and
+   fast_hot and failed. The 5 ms hold at fast_hot and the standby current were not run on it.
+
+The loss stays over the budget at slow_cold and is listed in ``signoff/pending``. Attempt 3
+needs a resumption testbench that places its closes from the measured extra run.
+
+Flow spent ten minutes routing 400 cells
+----------------------------------------
+
+The first flow took 686 CPU-s, 537 of them in detailed routing. Pin access is slow in this
+OpenROAD build (about 1.5 s for each unique instance) and ran twice, and the clock tree builder
+took the gates that idle feeds for sinks and added 74 delay buffers to balance the flops against
+them (124 clkbuf_2 in all, 301 violations at the first routing pass). The tree is now built
+without insertion delay on the five clock nets only, pin access asks for one access point a pin
+and runs once, and detailed routing reuses it. The flow took 160 CPU-s with 19 clkbuf_2 and the
+same three rows met (setup slack 13.884 ns, hold slack 0.293 ns, no violation; one core, loaded
+machine).
+
+Standby testbench with the routed counter ran out of time
+---------------------------------------------------------
+
+With the routed counter's 3,500 transistors in the front end's 50 us standby deck, every
+timepoint cost ten times as much and the run did not finish within 30 minutes at fast_hot. The
+counter is static in standby, so the standby bench now runs two transients at the corner: the
+front end's deck as before, and a few microseconds of the counter alone with its inputs held at
+the levels that the front end's run shows after en drops and a reset pulse first. It prints both
+currents and their sum. A first counter-only run took 9.6 CPU-minutes because it lacked
+signoff's start-up file and spent 562 s expanding the kit's subcircuits; through signoff's header
+it takes about a minute.
+
+make typ's first estimate was too short by half
+-----------------------------------------------
+
+The first estimate of ``make typ``'s run time took its cost from the A-leading run at -30 us and
+5 kHz (20.8 CPU-s a microsecond of ring running) and said 64 minutes for -90 us at 5 kHz. That
+run took 117 CPU-minutes, with the same 1720 timepoints a microsecond at 22 ms each against
+11.8 ms, on a machine whose cores were all busy. With the 45-minute limit raised to 180 only
+from the first estimate, 120 us at 1 kHz would have needed 233 minutes on a machine 1.5 times
+slower. The estimate now takes 38 s a microsecond from the -90 us run, which puts 120 us at
+1 kHz at 155 minutes (it took 152 CPU-minutes), and the limit is 360 minutes.

@@ -65,7 +65,16 @@ The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot:
 | itd_idle | hold time after the gate falls | at least 300 ns | 1022, 737, 1318 ns |
 
 `make typ ITD=20u F=5k` runs the A-leading order of the typical main run above and prints 320.
-MAKE_TYP_RESULTS
+The longest cases of its range were run with `make typ` from trees without `build/` on
+2026-12-21, one ngspice run each, with every core of the machine busy:
+
+| Case | Count | Expected from the settled 8.0055 MHz | Wall time | CPU time |
+|---|---|---|---|---|
+| `make typ ITD=-90u F=5k` | -1441 | -1441.0 | 122 minutes | 117 minutes |
+| `make typ ITD=120u F=1k` | 1922 | 1921.3 | 163 minutes | 152 minutes |
+
+`make typ` prints an estimate before it starts: 117 and 155 minutes for these two cases, and 1.5
+times as long on a machine 1.5 times slower. The main testbench's time limit is 360 minutes.
 
 Every testbench that holds the ring runs with `klu reltol=1e-4 trtol=1` (the `[spice]` options of
 every configuration) and a 50 ns step cap, except the main testbench, whose step may grow to 1 us
@@ -134,7 +143,7 @@ which belongs to `signoff run`. The testbench places its strobes from the tone p
 counted windows fall inside the counted period for an ITD of either sign up to 90 us at 5 kHz
 and 120 us at 1 kHz and 2 kHz (`main_run.placement`, covered by pytest). The run time grows
 with the ring's running time, 2 x |ITD| a period: measured run times are in the results above,
-and the main testbench's limit is 180 minutes.
+and the main testbench's limit is 360 minutes.
 
 Five more targets run outside CI and record what they find:
 
