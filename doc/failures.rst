@@ -395,3 +395,12 @@ run took 117 CPU-minutes, with the same 1720 timepoints a microsecond at 22 ms e
 from the first estimate, 120 us at 1 kHz would have needed 233 minutes on a machine 1.5 times
 slower. The estimate now takes 38 s a microsecond from the -90 us run, which puts 120 us at
 1 kHz at 155 minutes (it took 152 CPU-minutes), and the limit is 360 minutes.
+
+Gated testbench over its time limit in CI
+-----------------------------------------
+
+In the CI run of 355b9fc the three gated runs stopped at signoff's default limit of 30 minutes of
+wall time, so the gated row was not measured and the run failed. With the kit's extracted flop
+on clk the deck costs more than with the flop's schematic (1242 CPU-s at slow_cold against about
+800), and it ran beside eleven other simulations on eight cores. The gated bench now has a
+75-minute limit. This was not rerun as a whole CI before the change was committed.

@@ -32,34 +32,43 @@ through d_cosim on Icarus.
 
 ## Results
 
-The figures below come from the whole `signoff run` of each configuration in the CI run of
-61424af on a clean clone on 2026-12-21 (exit 0, 18.5 minutes of wall time, 127.8 CPU
-core-minutes). In the system rows the ring, the buffer, the hold timer and the bias are simulated
-from their extracted layouts (the bias with its parallel devices merged, see Layout), and the
-comparators and the kit cells from their schematics, so signoff reports those rows as met on the
-schematic. The real-number model is not built.
+The figures below come from the `signoff run` of signoff/itd.toml in the CI run of 355b9fc on a
+clean clone on 2026-12-21, unless a row names another run. That CI run failed: the three gated
+runs stopped at the bench's default limit of 30 minutes of wall time, with the whole machine
+loaded, so the gated row was not measured there and the block configurations did not run. The
+gated testbench now has a 75-minute limit. Its figures below come from single `signoff sim` runs
+of the same day. In the system rows the ring, the buffer, the hold timer and the bias are
+simulated from their extracted layouts (the bias with its parallel devices merged, see Layout),
+as are the kit cells that drive the ring's gate and load clk in the block testbenches. The
+comparators and the glue's kit cells are schematic, so signoff reports the rows whose decks hold
+them as met on the schematic. The real-number model is not built.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Main function, typical (count error over one period) | at most 2 counts | 0.22 counts: 320 and -320 against 320.22 expected from the settled 8.005 MHz | met |
-| Main function, every corner | at most 2 counts | 0.22 typical, 0.52 slow_cold (257 at 6.412 MHz), 0.45 fast_hot (302 at 7.561 MHz) | met |
-| Supply current with the 5 kHz tones, iref included | at most 40 uA | 12.5 uA, typical | met |
-| Gated count, ten 4 us gates | at most 1.5 counts | 0.20 typical, 0.45 slow_cold, 0.45 fast_hot | met, drawn ring, buffer and bias |
-| Gate resumption, worst of ten hold phases | at most 20 ns | 11.3 typical, 13.3 slow_cold, 10.1 fast_hot ns | met, drawn ring, buffer and bias |
-| Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 8.005 (code 12), 7.966 (code 19), 8.009 (code 7) at typical, slow_cold, fast_hot | met, drawn ring, buffer and bias |
-| Drift from the trimmed value | at most 20 % | 13.9 %, fast_hot at 1.98 V and 85 C (10.2 typical, 12.3 slow_cold) | met, drawn ring, buffer and bias |
-| Skew sigma at 1 kHz, 30 mismatch samples | at most 1.0 us | 0.49 us, typical | met |
-| Standby with en dropped inside a window, 85 C (stretch) | at most 200 nA | 152 nA, fast_hot (counter not included) | met |
-| idle after the last clk edge (project row) | at least 100 ns | 848 ns, slow_cold | met |
-| Counter cases (project row) | 0 failures | 0 of 10 | met |
-| Model agreement, logic bench and reset, flow slack and routing | | not built | pending |
+| Main function, typical (count error over one period) | at most 2 counts | 0.22 counts: 320 and -320 against 320.22 expected from the settled 8.005 MHz | met on the schematic |
+| Main function, every corner | at most 2 counts | 0.22 typical, 0.55 at fast_hot (worst) | met on the schematic |
+| Supply current with the 5 kHz tones, iref included | at most 40 uA | 12.5 uA, typical | met on the schematic |
+| Gated count, ten 4.000 us gates, worst start phase | at most 1.5 counts | 0.80 typical, 1.45 slow_cold, 0.55 fast_hot (`signoff sim` runs; loss per hold 2.43, 10.77 and -5.45 ns) | met at slow_cold with the kit cells extracted; typical and fast_hot were run with them from the schematic |
+| Gate resumption, 14 held states | at most 20 ns | 13.26 ns at slow_cold (worst), 10.85 at fast_hot (least) | met |
+| Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 7.968 to 8.010 MHz over the three corners | met |
+| Drift from the trimmed value | at most 20 % | 13.9 %, fast_hot at 1.98 V and 85 C | met |
+| Skew sigma at 1 kHz, 30 mismatch samples | at most 1.0 us | 0.49 us, typical | met on the schematic |
+| Standby with en dropped inside a window, 85 C, routed counter included (stretch) | at most 200 nA | 192.9 nA at fast_hot | met on the schematic (stretch) |
+| idle after the last clk edge, 14 windows (project row) | at least 100 ns | 856.8 ns at slow_cold (worst), up to 1118 ns | met on the schematic |
+| window_d rising to the first rising clk edge, 14 windows (project row) | at least 10 ns | 33.1 ns at slow_cold (worst), up to 50.1 ns | met on the schematic |
+| Counter cases (project row) | 0 failures | 0 of 15 | met |
+| Outputs unknown after reset in Icarus | 0 | 0 | met |
+| Setup slack of the routed counter, slow corner, 5 % derate | at least 0 ns | 13.884 ns | met |
+| Hold slack of the routed counter, fast corner, 5 % derate | at least 0 ns | 0.293 ns | met |
+| Routing and antenna violations | 0 | 0 | met |
+| Model agreement, logic bench around the model | | not built | pending |
 | RMS delay error, model (stretch) | at most 0.3 us | not built | pending |
 
 The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot:
 
 | Block | Row | Limit | Figures |
 |---|---|---|---|
-| itd_ring | code-12 frequency, bias and buffer schematic | 6.2 to 9.9 MHz | 8.08, 6.46, 7.63 MHz |
+| itd_ring | code-12 frequency, bias and buffer schematic | 6.2 to 9.9 MHz | 8.08, 6.46, 7.63 MHz (CI run of 61424af; 6.456 MHz at slow_cold with the 6.2 MHz read, `signoff sim` of 2026-12-21) |
 | itd_bias | code-12 ring current | 1.04 to 2.17 uA | 1.512, 1.216, 1.876 uA |
 | itd_buf | tap-to-clk delay, slower edge | at most 40 ns | 13.5, 15.5, 15.6 ns |
 | itd_idle | hold time after the gate falls | at least 300 ns | 1022, 737, 1318 ns |
