@@ -33,8 +33,8 @@ xdiode_a ib_a ib_a 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4
 xdiode_b ib_b ib_b 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xring gate en vbn vbp tap vdd 0 itd_ring
 xbuf tap en vbn vbp clk vdd 0 itd_buf
-* the counter's first flop loads clk
-xload clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
+* clk drives the routed counter's clock-tree root
+xload clk 0 0 vdd vdd clk_root sky130_fd_sc_hd__clkbuf_2
 .tran 1n 58u 0 50n
 
 .control

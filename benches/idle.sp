@@ -34,8 +34,8 @@ rref vref_src vref 1k
 cref vref 0 10p
 
 xfront in_a in_b vref iref en t0 t1 t2 t3 t4 0 cmp_a cmp_b window_d idle clk vdd 0 itd_frontend
-* counter inputs load the glue as kit flops would
-xload_clk clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
+* counter inputs load the glue as kit flops would, and clk drives the clock-tree root
+xload_clk clk 0 0 vdd vdd clk_root sky130_fd_sc_hd__clkbuf_2
 xload_idle idle 0 0 vdd vdd idle_load sky130_fd_sc_hd__inv_1
 xload_a cmp_a 0 0 vdd vdd cmp_a_load sky130_fd_sc_hd__inv_1
 xload_b cmp_b 0 0 vdd vdd cmp_b_load sky130_fd_sc_hd__inv_1

@@ -1,9 +1,10 @@
 """Trim search and drift: the ring's code for 8.00 MHz at 1.8 V and 27 C, and its frequency elsewhere.
 
-The search starts at code 12, the design centre, and brackets the target between two adjacent
-codes. Its first guess takes the frequency as proportional to the ring current, which is 48 units
-plus one unit a code; once two codes are known it interpolates between the nearest two. Drift
-then runs the best code once at the corner's supply and temperature.
+The search starts at code 12, the design centre, and simulates one code at a time until a code
+lies within ACCEPT of 8.00 MHz or two adjacent codes bracket it. Its first guess takes the
+frequency as proportional to the ring current, which is 48 units plus one unit a code; once two
+codes are known it interpolates between the nearest two. Drift then runs the best code once at
+the corner's supply and temperature.
 
 In each run the gate stays shut for the first 1.3 us, through most of the bias's settling (1.25
 to 1.48 us after en, which rises at 0.1 us), so the ring does not run through it; the frequency is
@@ -33,6 +34,11 @@ PERIODS = 8
 LOWEST_HZ = 6.2e6
 STOP = math.ceil((SETTLE + (PERIODS + 1) / LOWEST_HZ) / 10e-9 + 1) * 10e-9
 START_CODE = 12
+# A code this close to the target is the nearest one, because no step of the law is below 1.0
+# percent: one unit is 1/79 of the current at code 30, and the frequency rose at least 0.8
+# percent for each percent of current in the searches of every corner (CI run of 49c855a:
+# codes 18 to 20 at slow_cold step 1.26 and 1.23 percent). It saves one or two runs a search.
+ACCEPT = 0.005
 BASE_UNITS = 48
 MAX_RUNS = 8
 
@@ -60,26 +66,26 @@ def guess(measured, target=TARGET_HZ):
 
 
 def next_codes(measured, target=TARGET_HZ):
-    """Codes to simulate next; none once two adjacent codes bracket the target, or an end code passes it.
+    """The code to simulate next, as a list; none once a code lies within ACCEPT of the target,
+    two adjacent codes bracket it, or an end code passes it.
 
     The guess is rounded into the open interval between the nearest codes below and above the
-    target, and the code on the guess's other side is taken with it where that is still inside,
-    so that a good guess brackets the target at once.
+    target.
     """
     codes = sorted(measured)
     for lower, upper in zip(codes, codes[1:]):
         if measured[upper] <= measured[lower]:
             raise MeasureError(f"trim law not rising: {measured[lower]:g} Hz at code {lower}, "
                                f"{measured[upper]:g} Hz at code {upper}")
+    if any(abs(measured[code] - target) <= ACCEPT * target for code in codes):
+        return []
     below = [code for code in codes if measured[code] <= target]
     above = [code for code in codes if measured[code] >= target]
     low, high = (max(below) if below else -1), (min(above) if above else 32)
     if high - low <= 1 or (not below and high == 0) or (not above and low == 31):
         return []
     exact = guess(measured, target)
-    code = int(round(min(max(exact, low + 1), high - 1)))
-    other = code + 1 if exact > code else code - 1
-    return [c for c in (code, other) if low < c < high]
+    return [int(round(min(max(exact, low + 1), high - 1)))]
 
 
 def best_code(measured, target=TARGET_HZ):
@@ -114,7 +120,7 @@ xdiode_b ib_b ib_b 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4
 vgate gate 0 pwl(0 0 {GATE_OPEN:g} 0 {GATE_OPEN + 1e-9:g} {{supply}})
 xring gate en vbn vbp tap vdd 0 itd_ring
 xbuf tap en vbn vbp clk vdd 0 itd_buf
-xload clk 0 vdd 0 0 vdd vdd q_load sky130_fd_sc_hd__dfrtp_1
+xload clk 0 0 vdd vdd clk_root sky130_fd_sc_hd__clkbuf_2
 """
 
 

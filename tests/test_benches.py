@@ -83,8 +83,8 @@ def test_deck_sets_parameters_and_root(tmp_path):
 def test_first_guess_is_proportional_to_the_ring_current():
     # 7.1 MHz at code 12 (60 units): 8 MHz needs 67.6 units, code 19.6
     assert trim_search.guess({12: 7.1e6}) == pytest.approx(19.61, abs=0.01)
-    assert trim_search.next_codes({12: 7.1e6}) == [20, 19]
-    assert trim_search.next_codes({12: 9.0e6}) == [5, 6]
+    assert trim_search.next_codes({12: 7.1e6}) == [20]
+    assert trim_search.next_codes({12: 9.0e6}) == [5]
 
 
 def test_next_codes_stops_once_adjacent_codes_bracket_the_target():
@@ -92,6 +92,8 @@ def test_next_codes_stops_once_adjacent_codes_bracket_the_target():
     assert trim_search.next_codes({12: 7.95e6, 13: 8.08e6}) == []
     assert trim_search.next_codes({13: 8.08e6, 12: 7.95e6}) == []
     assert trim_search.next_codes({12: 8.0e6}) == []
+    # 13 lies 1.0 percent above, outside the acceptance, but 12 and 13 bracket the target
+    assert trim_search.next_codes({12: 7.95e6, 13: 8.08e6}) == []
     # past either end of the range
     assert trim_search.next_codes({0: 8.2e6}) == []
     assert trim_search.next_codes({31: 7.5e6}) == []
@@ -99,9 +101,19 @@ def test_next_codes_stops_once_adjacent_codes_bracket_the_target():
 
 def test_next_codes_interpolates_between_the_nearest_two():
     # all three above the target: the line through codes 9 and 10 reaches 8 MHz at code 6.8
-    assert trim_search.next_codes({12: 8.3e6, 10: 8.16e6, 9: 8.11e6}) == [7, 6]
+    assert trim_search.next_codes({12: 8.3e6, 10: 8.16e6, 9: 8.11e6}) == [7]
     # between codes 12 and 20 the line puts the target at 19.6, so code 19 alone decides
     assert trim_search.next_codes({12: 7.1e6, 20: 8.05e6}) == [19]
+
+
+def test_next_codes_stops_at_a_code_within_half_a_percent():
+    assert trim_search.next_codes({12: 7.97e6}) == []
+    assert trim_search.next_codes({12: 8.035e6}) == []
+    assert trim_search.next_codes({12: 8.045e6}) == [11]
+    # slow_cold of the CI run of 49c855a, either order: code 19 reads 0.41 percent low
+    assert trim_search.next_codes({18: 7.8687e6, 19: 7.9675e6}) == []
+    assert trim_search.next_codes({19: 7.9675e6, 18: 7.8687e6}) == []
+    assert trim_search.next_codes({12: 7.2679e6, 18: 7.8687e6}) == [19]
 
 
 def test_next_codes_rejects_a_falling_or_missing_law():
@@ -121,9 +133,9 @@ def piecewise(points):
 
 # Frequencies at 1.8 V and 27 C read from the trim runs of the CI run of 207b8b8 (extracted ring)
 @pytest.mark.parametrize("law, best, runs", [
-    (piecewise({0: 6.507, 12: 7.998, 13: 8.118, 31: 10.212}), 12, 2),   # typical
+    (piecewise({0: 6.507, 12: 7.998, 13: 8.118, 31: 10.212}), 12, 1),   # typical
     (piecewise({0: 5.998, 20: 8.050, 21: 8.147, 31: 9.093}), 20, 4),    # slow_cold
-    (piecewise({0: 6.998, 7: 8.009, 8: 8.152, 31: 11.348}), 7, 4),      # fast_hot
+    (piecewise({0: 6.998, 7: 8.009, 8: 8.152, 31: 11.348}), 7, 2),      # fast_hot
 ])
 def test_search_brackets_a_known_law(monkeypatch, tmp_path, law, best, runs):
     calls = []
