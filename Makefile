@@ -37,6 +37,11 @@ typ: rtl $(GDS) $(MERGED)
 	-signoff sim signoff/itd.toml main --corner typical --at itd=$(ITD) --at tone=$(F) --at orders=1 --out build/typ > build/typ.log 2>&1
 	$(PYTHON) benches/typ_count.py build/typ || { cat build/typ.log; exit 1; }
 
+# real-number model against the transistors on the main function, with its noisy events, typical
+.PHONY: model
+model: rtl $(GDS) $(MERGED)
+	signoff sim signoff/itd.toml model --corner typical --out build/model
+
 # block testbenches at the three corners and the crossings, recorded in doc/corners.rst
 corners:
 	$(PYTHON) benches/corners.py
@@ -44,6 +49,11 @@ corners:
 # trim law under mismatch, 30 fixed-seed samples at typical, and the bias testbench at three corners
 mc:
 	signoff run benches/mc.toml -j 2 --out build/mc
+
+# datasheet curves doc/curve_*.png: trim law, drift, skew and the model's count, runs in build/curves
+.PHONY: datasheet
+datasheet: $(GDS) $(MERGED)
+	$(PYTHON) doc/curves.py
 
 # drawn blocks: gdstk, then Magic DRC, netgen LVS and extraction through signoff
 layout: $(GDS) $(MERGED) $(DRAWN:%=doc/layout_%.png)

@@ -60,8 +60,11 @@ Findings of the first review
      - high
      - The common level is a set/reset latch that follows the comparators whenever they agree,
        and follows ``cmp_a`` during reset.
-     - review_cases row, case "A first from high after reset"
-     - Passes in Icarus.
+     - review_cases row, case "A first from high after reset"; logic_bench row, reset released
+       in each quarter of the tone period in both channel orders
+     - Passes in Icarus. The flops-only counter loads no level: the direction comes from the
+       comparator lines' own edges (DR22). The logic testbench around the model reads +-320 or
+       +-321 against +-320.2 after each of the eight releases.
    * - DR6
      - An unstarved buffer burns tens of microamps while the ring holds.
      - high
@@ -114,8 +117,10 @@ Findings of the first review
      - low
      - The range is half a period of the tone. Overflow applies between strobes past 2047
        counts.
-     - review_cases row, saturation cases
-     - Passes in Icarus.
+     - review_cases row, saturation cases; logic_bench row, saturation at both ends with 1 kHz
+       tones and 300 us
+     - Passes in Icarus. Around the model, the count reads 2047 and -2048 with overflow, halt
+       stops the ring, and the next periods read +-320 in both orders.
 
 Cases of the second review
 --------------------------
@@ -338,7 +343,9 @@ README.
        typical and 50.1 ns at fast_hot, against a 10 ns row, and idle rose at least 1017.9 and
        1118 ns after the last clk edge (``signoff sim`` runs of 2026-12-21, ring, buffer, timer
        and bias extracted, comparators schematic). The figures of every corner are in the CI
-       run named in the README.
+       run named in the README. Around the model, the logic testbench strobes inside a
+       saturated window of each sign: the saturated count is copied at once, halt falls, and
+       the rest of the window and the next period read 504 against 504.6 expected.
    * - DR23
      - ``make typ`` fails on a fresh clone for want of the merged bias extraction.
      - high
@@ -350,10 +357,14 @@ README.
      - signoff marks gated_count and gate_resumption "met on the schematic" because the kit
        cells in those decks come from their SPICE.
      - medium
-     - The kit cells that drive the ring's gate or load clk (``buf_2``, ``dfrtp_1``) are taken
-       from the kit's layout, extracted (``parasitics = "c"``), in every deck and in the cell
-       lists of the resume, trim and drift command benches, which no longer include the kit's
-       SPICE for them. The README copies signoff's status words.
+     - The kit cells that drive the ring's gate or load clk are taken from the kit's layout,
+       extracted (``parasitics = "c"``), in every deck and in the cell lists of the resume, trim,
+       drift and model command benches, which no longer include the kit's SPICE for them. The
+       README copies signoff's status words. clk was first loaded by a ``dfrtp_1``; since the
+       routed counter shows that its clk pin drives one ``clkbuf_2`` (the clock-tree root), that
+       cell loads clk in the gated, resumption, trim, drift, idle and model decks. The gated
+       testbench at slow_cold read 1.4513 counts against 1.4504 with the flop, for 11 percent
+       less CPU time (``signoff sim`` runs side by side, 2026-12-21).
      - signoff's table for gated_count, gate_resumption, frequency and drift
      - Fixed. The resume and trim testbenches at typical and the gated testbench at slow_cold
        read "met" in ``signoff sim`` runs of 2026-12-21; the README copies the CI run's table.
@@ -365,9 +376,16 @@ README.
        figures within 0.02 percent), the main deck's step cap is 1 us through the holds, and
        the idle testbench's windows last 0.4 us. CI prints each bench's simulation time.
      - CI's CPU total against the base measured on the same machine
-     - Open. The base CI run of 5e75ea2 on this machine took 236.5 core-minutes and 33.2
-       minutes of wall time. The CI run of 355b9fc failed on the gated testbench's 30-minute
-       limit before it printed its CPU time, so the total with this work is not measured.
+     - Met for the review repairs. The base CI run of 5e75ea2 took 236.5 core-minutes and 33.2
+       minutes of wall time. With the resumption holds, the standby counter and the flow, the
+       CI run of 49c855a took 264.7 core-minutes (12 percent over the base), so the clk load
+       became the routed counter's clock-tree root in place of a flop (11 percent less CPU in
+       the gated testbench) and the trim search stops at a code within 0.5 percent of 8.00 MHz
+       (36 drift sessions against 44, same codes and drift figures). The CI run of 4ab1d2c took
+       207.6 core-minutes and 32.2 minutes. Its main testbench, unchanged, read 174 minutes of
+       simulation time against 214, so a good part of the drop is the machine's load, not the
+       work. The model testbench adds a transistor main run a corner; its CI figure is in the
+       README.
    * - DR26
      - ``sizing/tables.py`` falls back to a fixed machine path when PDK_ROOT is unset.
      - low
@@ -378,8 +396,9 @@ README.
      - ``make typ`` stops at the main testbench's 45-minute limit in the upper half of its range.
      - high
      - ``make typ`` runs only the A-leading order that it prints, prints an estimate of its
-       run time first, and the main testbench's limit is 180 minutes, over the 128 minutes
-       estimated for 120 us at 1 kHz on a machine 1.5 times slower than ours.
+       run time first, and the main testbench's limit is 360 minutes, over the 234 minutes
+       estimated for 120 us at 1 kHz on a machine 1.5 times slower than ours with every core
+       busy.
      - ``make typ`` at 120 us and 1 kHz, and at -90 us and 5 kHz
      - Fixed, typical, drawn blocks extracted, every core of the machine busy: -90 us at 5 kHz
        printed -1441 (1441.0 expected) in 122 minutes, and 120 us at 1 kHz printed 1922

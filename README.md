@@ -28,47 +28,53 @@ The ring, the bias with its common-centroid trim array, the buffer and the hold 
 with gdstk (`layout/`), one short script a block, and pass Magic DRC, netgen LVS and extraction
 through signoff's own checks. The comparators stay schematic.
 The counter is synthesisable SystemVerilog (`rtl/itd_counter.sv`) that runs inside ngspice
-through d_cosim on Icarus.
+through d_cosim on Icarus. A real-number SystemVerilog model of the front end
+(`model/itd_frontend_model.sv`) drives the same RTL, with parameters that the model testbench
+measures on the blocks at each corner. `doc/datasheet.rst` is the datasheet.
 
 ## Results
 
-The figures below come from the `signoff run` of signoff/itd.toml in the CI run of 355b9fc on a
-clean clone on 2026-12-21, unless a row names another run. That CI run failed: the three gated
-runs stopped at the bench's default limit of 30 minutes of wall time, with the whole machine
-loaded, so the gated row was not measured there and the block configurations did not run. The
-gated testbench now has a 75-minute limit. Its figures below come from single `signoff sim` runs
-of the same day. In the system rows the ring, the buffer, the hold timer and the bias are
-simulated from their extracted layouts (the bias with its parallel devices merged, see Layout),
-as are the kit cells that drive the ring's gate and load clk in the block testbenches. The
-comparators and the glue's kit cells are schematic, so signoff reports the rows whose decks hold
-them as met on the schematic. The real-number model is not built.
+The figures below come from the `signoff run` of signoff/itd.toml in the CI run of 4ab1d2c on a
+clean clone on 2026-12-21, unless a row names another run. The model, logic-testbench and
+hysteresis rows were added after it and come from `signoff sim` runs of the same day. In the
+system rows the ring, the buffer, the hold timer and the bias are simulated from their extracted
+layouts (the bias with its parallel devices merged, see Layout), as are the kit cells that drive
+the ring's gate and load clk in the block testbenches. The comparators and the glue's kit cells
+are schematic, so signoff reports the rows whose decks hold them as met on the schematic. The
+datasheet (`doc/datasheet.rst`) gives every row with its corner and its curves.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Main function, typical (count error over one period) | at most 2 counts | 0.22 counts: 320 and -320 against 320.22 expected from the settled 8.005 MHz | met on the schematic |
 | Main function, every corner | at most 2 counts | 0.22 typical, 0.55 at fast_hot (worst) | met on the schematic |
 | Supply current with the 5 kHz tones, iref included | at most 40 uA | 12.5 uA, typical | met on the schematic |
-| Gated count, ten 4.000 us gates, worst start phase | at most 1.5 counts | 0.80 typical, 1.45 slow_cold, 0.55 fast_hot (`signoff sim` runs; loss per hold 2.43, 10.77 and -5.45 ns) | met at slow_cold with the kit cells extracted; typical and fast_hot were run with them from the schematic |
+| Gated count, ten 4.000 us gates, worst start phase | at most 1.5 counts | 0.81 typical, 1.45 slow_cold, 0.55 fast_hot | met |
 | Gate resumption, 14 held states | at most 20 ns | 13.26 ns at slow_cold (worst), 10.85 at fast_hot (least) | met |
-| Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 7.968 to 8.010 MHz over the three corners | met |
+| Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 7.967 to 8.010 MHz over the three corners | met |
 | Drift from the trimmed value | at most 20 % | 13.9 %, fast_hot at 1.98 V and 85 C | met |
 | Skew sigma at 1 kHz, 30 mismatch samples | at most 1.0 us | 0.49 us, typical | met on the schematic |
-| Standby with en dropped inside a window, 85 C, routed counter included (stretch) | at most 200 nA | 192.9 nA at fast_hot | met on the schematic (stretch) |
-| idle after the last clk edge, 14 windows (project row) | at least 100 ns | 856.8 ns at slow_cold (worst), up to 1118 ns | met on the schematic |
-| window_d rising to the first rising clk edge, 14 windows (project row) | at least 10 ns | 33.1 ns at slow_cold (worst), up to 50.1 ns | met on the schematic |
-| Counter cases (project row) | 0 failures | 0 of 15 | met |
+| Model against the transistor count, main function, A leading | at most 2 % | 0.00 typical (320 and 320), 0.39 slow_cold (256 and 257), 0.33 fast_hot (302 and 303); `signoff sim` runs | met on the schematic |
+| Logic testbench around the model | 0 failures | 0 of 34 cases; `signoff sim` run | met |
 | Outputs unknown after reset in Icarus | 0 | 0 | met |
 | Setup slack of the routed counter, slow corner, 5 % derate | at least 0 ns | 13.884 ns | met |
 | Hold slack of the routed counter, fast corner, 5 % derate | at least 0 ns | 0.293 ns | met |
 | Routing and antenna violations | 0 | 0 | met |
-| Model agreement, logic bench around the model | | not built | pending |
-| RMS delay error, model (stretch) | at most 0.3 us | not built | pending |
+| Standby with en dropped inside a window, 85 C, routed counter included (stretch) | at most 200 nA | 192.9 nA at fast_hot | met on the schematic (stretch) |
+| RMS delay error, 200 noisy events, model (stretch) | at most 0.3 us | 0.026 to 0.027 us over the three corners; `signoff sim` runs | met on the schematic (stretch) |
+| idle after the last clk edge, 14 windows (project row) | at least 100 ns | 856.9 ns at slow_cold (worst), up to 1118 ns | met on the schematic |
+| window_d rising to the first rising clk edge, 14 windows (project row) | at least 10 ns | 33.0 ns at slow_cold (worst), up to 50.1 ns | met on the schematic |
+| Comparator hysteresis (project row) | 10 to 20 mV | 14.77 mV typical; 14.73 and 11.58 mV at slow_cold and fast_hot in the model runs | met on the schematic |
+| Counter cases (project row) | 0 failures | 0 of 15 | met |
 
-The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot:
+The loss per hold of the ring, which the plan budgets at 5 ns, reads 2.43, 10.77 and -5.45 ns
+(a gain) in the gated testbench at typical, slow_cold and fast_hot, so slow_cold misses the budget.
+It stands in `signoff/pending` with its three recorded attempts (`doc/failures.rst`).
+
+The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot (same CI run):
 
 | Block | Row | Limit | Figures |
 |---|---|---|---|
-| itd_ring | code-12 frequency, bias and buffer schematic | 6.2 to 9.9 MHz | 8.08, 6.46, 7.63 MHz (CI run of 61424af; 6.456 MHz at slow_cold with the 6.2 MHz read, `signoff sim` of 2026-12-21) |
+| itd_ring | code-12 frequency, bias and buffer schematic | 6.2 to 9.9 MHz | 8.077, 6.456, 7.634 MHz |
 | itd_bias | code-12 ring current | 1.04 to 2.17 uA | 1.512, 1.216, 1.876 uA |
 | itd_buf | tap-to-clk delay, slower edge | at most 40 ns | 13.5, 15.5, 15.6 ns |
 | itd_idle | hold time after the gate falls | at least 300 ns | 1022, 737, 1318 ns |
@@ -130,7 +136,7 @@ The plots are `doc/layout_itd_*.png`, made by `layout/plot.py` from the built GD
 
 The project needs these on the machine: ngspice 45 with d_cosim and Icarus's `ivlng` library,
 Icarus Verilog, Yosys with its slang front end and OpenROAD-flow-scripts under `$FLOW_HOME`,
-Python 3 with numpy and pytest (`requirements.txt`), GNU make, the sky130A PDK under
+Python 3 with numpy, pytest and matplotlib (`requirements.txt`), GNU make, the sky130A PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/itd.toml` judges
 every row of the specification at the typical, slow_cold and fast_hot corners and prints a
 verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
@@ -154,13 +160,15 @@ and 120 us at 1 kHz and 2 kHz (`main_run.placement`, covered by pytest). The run
 with the ring's running time, 2 x |ITD| a period: measured run times are in the results above,
 and the main testbench's limit is 360 minutes.
 
-Five more targets run outside CI and record what they find:
+More targets run outside CI and record what they find. Their run times are in the datasheet.
 
 ```
+make model      # the model testbench at typical: parameters, model count, transistor count, noisy events
 make flow       # the counter through the stock OpenROAD flow, with its slack and violations
 make layout     # gdstk drawings, then DRC, LVS and extraction of each drawn block through signoff
 make corners    # block testbenches at the three corners and the crossings, into doc/corners.rst
 make mc         # trim law under mismatch, 30 fixed-seed samples (doc/trim_mismatch.rst)
+make datasheet  # the datasheet's curves, doc/curve_*.png, from the runs that doc/curves.py names
 ```
 
 `make tables` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8 into gm/ID tables and the ring into
@@ -168,7 +176,11 @@ stage-delay tables under `build/tables`, and `sizing/size.py` prints the first-c
 checks each corner's code-12 frequency against the trim window. `.ci/run` installs the Python
 packages, checks that `make -n typ` on a clean tree builds what it simulates, runs `make test`,
 and prints each bench's simulation time (`benches/bench_cpu.py`, from the `rusage time` line
-that every deck prints) and the CPU time of the whole run.
+that every deck prints) and the CPU time of the whole run. On our 8-core machine the CI run of
+4ab1d2c took 32 minutes and 207.6 CPU core-minutes, and that of 49c855a 42 minutes and 264.7,
+with the same main testbench reading 174 and 214 minutes of simulation time. The CPU time of one
+run grows with everything else the machine is doing, so we compare it only between runs on one
+machine under the same load.
 
 Two studies run outside CI and are recorded in `doc/`. `python3 benches/convergence.py --corner
 slow_cold` runs the gated testbench on several transient settings side by side and prints the
@@ -222,6 +234,32 @@ and all five are asynchronous groups. The `flow` bench times the routed
 netlist with OpenSTA at the slow and the fast Liberty corner, one corner at a time with a 5
 percent derate, and counts routing and antenna violations.
 
+## Model and logic testbench
+
+`model/itd_frontend_model.sv` has the front end's ports and instantiates the counter's RTL. Its
+comparators are thresholds with hysteresis, offset and delay, the glue has its delays, and the
+ring is a phase that advances at the settled frequency while the gate is open, holds while it is
+closed and loses the measured time at each hold. The `model` testbench (`benches/model_run.py`)
+measures those parameters at the corner from short runs of the blocks as they sit in the front
+end, runs the model in Icarus on the main function, runs the transistor main deck with channel A
+leading, and prints `agreement_pct`. It also prints `rms_error_us` over 200 noisy events. That
+noise is an estimate from a `.noise` run of the comparator with its 10 kOhm source, because
+ngspice's devices are silent in a transient, and it is drawn with a fixed seed. The comparator
+testbench runs the model's comparator deck alone and holds the hysteresis to the plan's 10 to
+20 mV.
+
+The `logic` testbench runs the reset test and `tests/cases/logic_bench.sv`, a self-checking
+testbench around the model with its typical parameters. Its 34 cases release reset in each
+quarter of the tone period in both channel orders, count ITDs of both signs at 1, 2 and 5 kHz,
+saturate the counter at both ends and read the count after it, strobe inside a window and 10 ns
+either side of idle's rise, and make a comparator chatter near a crossing.
+
+Four faults are planted in copies of the project (`tests/faults/`), each a slip a designer could
+make: a slipped decimal point in the bias's share resistor, a gate net slip in the drawn buffer, the
+comparator's load widths swapped, which removes its hysteresis (the comparator row must refuse
+it), and a saturation test against the wrong end in the counter (the logic testbench must refuse
+it).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -229,9 +267,10 @@ percent derate, and counts routing and antenna violations.
 | `cells/` | itd_comp, itd_ring, itd_buf, itd_bias, itd_idle and the top level itd_frontend |
 | `layout/` | the gdstk primitives (`sky130.py`), one drawing script a block, the script that merges the extracted bias's parallel devices, and the plot script |
 | `rtl/` | the counter |
+| `model/` | the real-number model of the front end and its testbench for the main function and the noisy events |
 | `flow/` | the counter's OpenROAD configuration, SDC, timing script, flow script and the routed netlist's converter to SPICE |
 | `benches/` | the sign-off testbenches, their post scripts and measurement code; `blocks/` holds each block's own testbenches |
 | `sizing/` | table sweeps and the sizing script |
 | `signoff/` | the system configuration, one configuration a drawn block, the locked limits and the pending list |
-| `tests/` | unit tests, `cases/` (the counter's sequences), `faults/` (planted bugs) |
-| `doc/` | design review table, design failures, convergence, trim mismatch, corners and the layout plots |
+| `tests/` | unit tests, `cases/` (the counter's sequences, the reset test and the logic testbench around the model), `faults/` (planted bugs) |
+| `doc/` | datasheet and its curves, design review table, design failures, convergence, trim mismatch, corners and the layout plots |
