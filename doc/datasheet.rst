@@ -153,7 +153,7 @@ Performance
      - extracted
    * - Frequency at the best code, 1.8 V and 27 C
      - 7.84 to 8.16 MHz
-     - 7.968 to 8.010 MHz
+     - 7.967 to 8.010 MHz
      - slow_cold
      - extracted
    * - Drift from the trimmed value across supply and temperature
@@ -208,12 +208,12 @@ Performance
      - model, noise estimated from ``.noise``
    * - idle after the last clk edge, 14 windows (project row)
      - at least 100 ns
-     - 856.8 ns
+     - 856.9 ns
      - slow_cold
      - transistors, met on the schematic
    * - window_d rising to the first rising clk edge, 14 windows (project row)
      - at least 10 ns
-     - 33.1 ns
+     - 33.0 ns
      - slow_cold
      - transistors, met on the schematic
    * - Comparator hysteresis (project row)
@@ -227,10 +227,8 @@ Performance
      - typical
      - RTL in Icarus
 
-The figures come from ``signoff run`` of ``signoff/itd.toml`` in the CI run of 4ab1d2c on a clean
-clone (2026-12-21). The model, logic-bench and hysteresis rows come from ``signoff sim`` runs of
-the same day: the model testbench at each corner, the logic testbench, and the comparator
-testbench. The README's results table names the CI run that last measured every row.
+The figures come from ``signoff run`` of ``signoff/itd.toml`` in the CI run of a9a273c on a clean
+clone (2026-12-21), which ended SIGNOFF PASS.
 
 "Extracted" rows simulate the ring, bias, buffer and hold timer from their extracted layouts and
 the kit cells that drive the ring's gate or load clk from the kit's layouts. The comparators and the
@@ -297,14 +295,14 @@ windows close at fourteen phases of the ring:
      - the direction flops settle before the first counted edge
      - at least 10 ns
      - 43.6 ns
-     - 33.1 ns
+     - 33.0 ns
      - 50.1 ns
    * - last clk edge of a window to idle rising
      - a strobe never copies the accumulator while an edge is in flight
      - at least 100 ns
      - 1028.7 ns
-     - 856.8 ns
-     - 1118.0 ns
+     - 856.9 ns
+     - 1117.9 ns
 
 A strobe must also stay clear of idle's rise by at least 10 ns, which the logic bench checks on
 both sides of it.
@@ -424,10 +422,9 @@ the gate's last close.
      - 0.027
      -
 
-MODEL_The figures come from ``signoff run`` of ``signoff/itd.toml`` in the CI run of 4ab1d2c on a clean
-clone (2026-12-21). The model, logic-bench and hysteresis rows come from ``signoff sim`` runs of
-the same day: the model testbench at each corner, the logic testbench, and the comparator
-testbench. The README's results table names the CI run that last measured every row.
+From the model testbench in the CI run of a9a273c, with the ring, bias, buffer and hold timer
+extracted and the comparators schematic. Its parameter decks took about 2 CPU-minutes a corner
+and the transistor run 14 to 17.
 
 The noisy events add Gaussian noise to both inputs, drawn with a fixed seed and held for half the
 inverse of the comparator's noise bandwidth. Its size is an estimate from a ``.noise`` run of the
@@ -525,6 +522,9 @@ machine on 2026-12-21.
    * - ``make layout``
      - gdstk drawings, DRC, LVS and extraction of the four drawn blocks, and their plots
      - under a minute with the GDS built
+   * - ``make corners``
+     - the block testbenches at the three corners and three crossings, into ``doc/corners.rst``
+     - 33 minutes on 2 cores beside a CI run, 41.6 CPU-minutes
    * - ``make mc``
      - the trim law under mismatch, 30 fixed-seed samples, and the bias at three corners
      - 9 minutes on 2 cores
@@ -533,4 +533,5 @@ machine on 2026-12-21.
      - 11.4 minutes on 3 cores, 29.6 CPU-minutes
    * - ``make test``
      - the unit tests and ``signoff run`` of every configuration, as CI runs them
-     - 32 minutes on 8 cores (CI run of 4ab1d2c)
+     - 32 minutes on 8 cores before the model (CI run of 4ab1d2c), 47 minutes with it and a
+       ``make corners`` run beside it (CI run of a9a273c)

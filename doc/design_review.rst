@@ -384,8 +384,10 @@ README.
        (36 drift sessions against 44, same codes and drift figures). The CI run of 4ab1d2c took
        207.6 core-minutes and 32.2 minutes. Its main testbench, unchanged, read 174 minutes of
        simulation time against 214, so a good part of the drop is the machine's load, not the
-       work. The model testbench adds a transistor main run a corner; its CI figure is in the
-       README.
+       work. With the model testbench, whose transistor main run a corner read 67 minutes of
+       simulation time, the CI run of a9a273c took 279.4 core-minutes and 47.4 minutes, with a
+       ``make corners`` run on two cores beside it for 33 minutes: 5.6 percent over the 264.7 of
+       49c855a, the base of that work.
    * - DR26
      - ``sizing/tables.py`` falls back to a fixed machine path when PDK_ROOT is unset.
      - low
@@ -403,3 +405,36 @@ README.
      - Fixed, typical, drawn blocks extracted, every core of the machine busy: -90 us at 5 kHz
        printed -1441 (1441.0 expected) in 122 minutes, and 120 us at 1 kHz printed 1922
        (1921.3 expected) in 163 minutes (``make typ`` of 2026-12-21, README).
+
+Model and logic testbench
+-------------------------
+
+The model, the logic testbench around it and the last two planted faults came after the review
+repairs. Their rows, with the CI run of a9a273c on a clean clone (2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Row
+     - What it checks
+     - Status
+   * - model_agreement
+     - The model's count against the transistor main deck's, channel A leading, at each corner,
+       with parameters measured on the blocks at that corner.
+     - Met on the schematic: 320 and 320 at typical, 256 and 257 at slow_cold (0.39 percent),
+       302 and 303 at fast_hot (0.33 percent).
+   * - rms_error (stretch)
+     - 200 noisy events through the model, noise estimated from ``.noise``.
+     - 0.026 to 0.027 us over the three corners, mostly the quantization of one count.
+   * - logic_bench
+     - 34 cases around the model with its typical parameters, among them the DR5, DR11 and DR22
+       sequences.
+     - Met: 0 failures.
+   * - comp_hysteresis (project row)
+     - The comparator's hysteresis, a parameter of the model, against the plan's 10 to 20 mV.
+     - Met on the schematic: 11.6 to 14.8 mV.
+   * - planted faults
+     - The comparator's load widths swapped (its hysteresis collapses to 0.1 mV) and the
+       counter's saturation test against the wrong end (four logic cases fail).
+     - Both caught, with the bias and buffer faults of the block configurations.

@@ -34,9 +34,8 @@ measures on the blocks at each corner. `doc/datasheet.rst` is the datasheet.
 
 ## Results
 
-The figures below come from the `signoff run` of signoff/itd.toml in the CI run of 4ab1d2c on a
-clean clone on 2026-12-21, unless a row names another run. The model, logic-testbench and
-hysteresis rows were added after it and come from `signoff sim` runs of the same day. In the
+The figures below come from the `signoff run` of signoff/itd.toml in the CI run of a9a273c on a
+clean clone on 2026-12-21, which ended SIGNOFF PASS for every configuration. In the
 system rows the ring, the buffer, the hold timer and the bias are simulated from their extracted
 layouts (the bias with its parallel devices merged, see Layout), as are the kit cells that drive
 the ring's gate and load clk in the block testbenches. The comparators and the glue's kit cells
@@ -53,24 +52,25 @@ datasheet (`doc/datasheet.rst`) gives every row with its corner and its curves.
 | Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 7.967 to 8.010 MHz over the three corners | met |
 | Drift from the trimmed value | at most 20 % | 13.9 %, fast_hot at 1.98 V and 85 C | met |
 | Skew sigma at 1 kHz, 30 mismatch samples | at most 1.0 us | 0.49 us, typical | met on the schematic |
-| Model against the transistor count, main function, A leading | at most 2 % | 0.00 typical (320 and 320), 0.39 slow_cold (256 and 257), 0.33 fast_hot (302 and 303); `signoff sim` runs | met on the schematic |
-| Logic testbench around the model | 0 failures | 0 of 34 cases; `signoff sim` run | met |
+| Model against the transistor count, main function, A leading | at most 2 % | 0.00 typical (320 and 320), 0.39 slow_cold (256 and 257), 0.33 fast_hot (302 and 303) | met on the schematic |
+| Logic testbench around the model | 0 failures | 0 of 34 cases | met |
 | Outputs unknown after reset in Icarus | 0 | 0 | met |
 | Setup slack of the routed counter, slow corner, 5 % derate | at least 0 ns | 13.884 ns | met |
 | Hold slack of the routed counter, fast corner, 5 % derate | at least 0 ns | 0.293 ns | met |
 | Routing and antenna violations | 0 | 0 | met |
 | Standby with en dropped inside a window, 85 C, routed counter included (stretch) | at most 200 nA | 192.9 nA at fast_hot | met on the schematic (stretch) |
-| RMS delay error, 200 noisy events, model (stretch) | at most 0.3 us | 0.026 to 0.027 us over the three corners; `signoff sim` runs | met on the schematic (stretch) |
-| idle after the last clk edge, 14 windows (project row) | at least 100 ns | 856.9 ns at slow_cold (worst), up to 1118 ns | met on the schematic |
+| RMS delay error, 200 noisy events, model (stretch) | at most 0.3 us | 0.027 us at slow_cold (worst), 0.026 at typical | met on the schematic (stretch) |
+| idle after the last clk edge, 14 windows (project row) | at least 100 ns | 856.9 ns at slow_cold (worst), up to 1117.9 ns | met on the schematic |
 | window_d rising to the first rising clk edge, 14 windows (project row) | at least 10 ns | 33.0 ns at slow_cold (worst), up to 50.1 ns | met on the schematic |
-| Comparator hysteresis (project row) | 10 to 20 mV | 14.77 mV typical; 14.73 and 11.58 mV at slow_cold and fast_hot in the model runs | met on the schematic |
+| Comparator hysteresis (project row) | 10 to 20 mV | 11.58 mV at fast_hot (least), 14.77 at typical | met on the schematic |
 | Counter cases (project row) | 0 failures | 0 of 15 | met |
 
 The loss per hold of the ring, which the plan budgets at 5 ns, reads 2.43, 10.77 and -5.45 ns
 (a gain) in the gated testbench at typical, slow_cold and fast_hot, so slow_cold misses the budget.
 It stands in `signoff/pending` with its three recorded attempts (`doc/failures.rst`).
 
-The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot (same CI run):
+The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot (same CI run, SIGNOFF
+PASS each, with the bias and buffer faults caught):
 
 | Block | Row | Limit | Figures |
 |---|---|---|---|
@@ -102,11 +102,10 @@ row by 9 counts. The convergence runs and their tables are in `doc/convergence.r
 
 The block testbenches in `benches/blocks/` reach the kit through `signoff sim` and feed every
 block from the bias block, not from ideal sources. `make corners` runs them at the three corners
-and at the crossings and writes their figures to `doc/corners.rst`. In its run of 2026-12-21,
-made with the ring's MOS capacitors at W=0.845 before they went to W=0.835 and with the default
-solver, every block worked at all six corners on its schematic. idle rose 689 to 1245 ns after the
-gate's fall and at least 688 ns after the last clk edge, and the bias gave 1.22 to 1.89 uA at
-code 12, inside the trim's reach.
+and at the crossings and writes their figures to `doc/corners.rst`. In its run on a clean clone
+of 4ab1d2c (2026-12-21, 33 minutes on 2 cores beside a CI run), every block worked at all six
+corners on its schematic. idle rose 690 to 1245 ns after the gate's fall and at least 687 ns
+after the last clk edge, and the bias gave 1.22 to 1.89 uA at code 12, inside the trim's reach.
 
 ## Layout
 
@@ -177,10 +176,12 @@ checks each corner's code-12 frequency against the trim window. `.ci/run` instal
 packages, checks that `make -n typ` on a clean tree builds what it simulates, runs `make test`,
 and prints each bench's simulation time (`benches/bench_cpu.py`, from the `rusage time` line
 that every deck prints) and the CPU time of the whole run. On our 8-core machine the CI run of
-4ab1d2c took 32 minutes and 207.6 CPU core-minutes, and that of 49c855a 42 minutes and 264.7,
-with the same main testbench reading 174 and 214 minutes of simulation time. The CPU time of one
-run grows with everything else the machine is doing, so we compare it only between runs on one
-machine under the same load.
+a9a273c took 47 minutes and 279.4 CPU core-minutes, of which the model testbench's three
+corners read 67 minutes of simulation time; a `make corners` run shared the machine for its
+first 33 minutes. Before the model, the CI runs of 4ab1d2c and 49c855a took 207.6 and 264.7
+core-minutes, with the same main testbench reading 174 and 214 minutes of simulation time. The
+CPU time of one run grows with everything else the machine is doing, so we compare it only
+between runs on one machine and say what else was running.
 
 Two studies run outside CI and are recorded in `doc/`. `python3 benches/convergence.py --corner
 slow_cold` runs the gated testbench on several transient settings side by side and prints the
