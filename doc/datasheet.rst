@@ -254,10 +254,11 @@ kit cells are what remains.
      - the bench's reference current
    * - two comparators, each 1.53 uA low and 1.02 uA high, half the time in each state
      - 2.55 uA
-     - comparator threshold deck (comp_dc, ``signoff sim`` at typical, schematic)
+     - the comparators' threshold testbench (``benches/blocks/comp_dc.sp``, ``signoff sim`` at
+       typical on 2026-12-21, schematic)
    * - ring and buffer at 8 MHz, 2.46 and 0.70 uA running, for 40 us of every 200 us
      - 0.63 uA
-     - the ring's own configuration, code 12 (CI run, extracted ring)
+     - the ring's own configuration, code 12, extracted (CI run of a9a273c)
    * - buffer while the ring holds
      - 1.4 nA
      - the ring's own configuration
@@ -308,7 +309,8 @@ A strobe must also stay clear of idle's rise by at least 10 ns, which the logic 
 both sides of it.
 
 Each hold also costs the ring a little time. The gated testbench reads the loss per hold from the
-clk edges around each hold:
+clk edges around its nine holds, and the model's glue deck from three holds of the front end
+(both in the CI run of a9a273c):
 
 .. list-table::
    :header-rows: 1
@@ -317,13 +319,13 @@ clk edges around each hold:
      - Loss per hold, gated testbench
      - Loss per hold, model's glue deck
    * - typical
-     - 2.43 ns
+     - 2.30 ns
      - 5.0 ns
    * - slow_cold
-     - 10.77 ns
+     - 10.78 ns
      - 3.0 ns
    * - fast_hot
-     - -5.45 ns (a gain)
+     - -5.51 ns (a gain)
      - 4.2 ns
 
 The loss depends on the state in which the ring is held and on how long the hold lasts. A sweep
@@ -376,7 +378,7 @@ the gate's last close.
      - 700, 701
      - 732, 728
      - 5 kHz tone, from the threshold crossing
-   * - input to window_d, window_d to gate (ns)
+   * - comparator line to window_d, window_d to gate (ns)
      - 0.33, 0.39
      - 0.58, 0.62
      - 0.23, 0.29

@@ -65,7 +65,7 @@ datasheet (`doc/datasheet.rst`) gives every row with its corner and its curves.
 | Comparator hysteresis (project row) | 10 to 20 mV | 11.58 mV at fast_hot (least), 14.77 at typical | met on the schematic |
 | Counter cases (project row) | 0 failures | 0 of 15 | met |
 
-The loss per hold of the ring, which the plan budgets at 5 ns, reads 2.43, 10.77 and -5.45 ns
+The loss per hold of the ring, which the plan budgets at 5 ns, reads 2.30, 10.78 and -5.51 ns
 (a gain) in the gated testbench at typical, slow_cold and fast_hot, so slow_cold misses the budget.
 It stands in `signoff/pending` with its three recorded attempts (`doc/failures.rst`).
 
