@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 
+from logic_reset import icarus
 from measure import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -26,14 +27,7 @@ def parse(text):
 
 
 def run(folder):
-    binary = folder / "counter_cases.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in SOURCES],
-                   check=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
-    (folder / "counter_cases.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"vvp exited with {result.returncode}")
-    return parse(result.stdout)
+    return parse(icarus(folder, "counter_cases", SOURCES, 300))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import sys
 
 import model_run
 from measure import MeasureError, print_figures
-from trim_search import MAX_RUNS, TRIM_TEMP, TRIM_VDD, best_code, next_codes, search, session
+from trim_search import MAX_RUNS, TRIM_TEMP, TRIM_VDD, best_code, next_codes, refine, search, session
 
 SWEEP_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 SUPPLIES = [1.62, 1.8, 1.98]
@@ -39,17 +39,8 @@ def trim_curve(folder, header, netlist):
     runs = [(f"code_{code}", code, TRIM_VDD, TRIM_TEMP) for code in SWEEP_CODES]
     found = session(folder, "sweep", runs, header, netlist)
     measured = {code: found[f"code_{code}"] for code in SWEEP_CODES}
-
-    step = 0
-    codes = next_codes(measured)
-    while codes:
-        if len(measured) + len(codes) > len(SWEEP_CODES) + MAX_RUNS:
-            raise MeasureError(f"no bracket after {len(measured)} codes: {sorted(measured)}")
-        runs = [(f"code_{code}", code, TRIM_VDD, TRIM_TEMP) for code in codes]
-        found = session(folder, f"bracket_{step}", runs, header, netlist)
-        measured.update({code: found[f"code_{code}"] for code in codes})
-        codes = next_codes(measured)
-        step += 1
+    measured = refine(folder, header, netlist, measured, next_codes(measured), "bracket",
+                      len(SWEEP_CODES) + MAX_RUNS)
 
     best = best_code(measured)
     figures = {f"code_{code}_mhz": measured[code] / 1e6 for code in sorted(measured)}

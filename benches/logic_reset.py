@@ -31,15 +31,20 @@ def parse(text):
     return total
 
 
-def run(folder, counter=COUNTER):
-    binary = folder / "reset_check.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(BENCH), str(counter)],
+def icarus(folder, name, sources, timeout):
+    """Output of the sources compiled and run in Icarus, kept in folder/name.log as well."""
+    binary = folder / f"{name}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources],
                    check=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120)
-    (folder / "reset_check.log").write_text(result.stdout + result.stderr)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=timeout)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"vvp exited with {result.returncode}")
-    return parse(result.stdout)
+    return result.stdout
+
+
+def run(folder, counter=COUNTER):
+    return parse(icarus(folder, "reset_check", [BENCH, counter], 120))
 
 
 def main(argv=None):

@@ -51,14 +51,7 @@ def parse(text):
 
 
 def run(folder, counter=COUNTER, model=MODEL, bench=BENCH):
-    binary = folder / "logic_bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(model), str(counter)],
-                   check=True, timeout=120)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
-    (folder / "logic_bench.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"vvp exited with {result.returncode}")
-    return parse(result.stdout)
+    return parse(logic_reset.icarus(folder, "logic_bench", [bench, model, counter], 600))
 
 
 def main(argv=None):

@@ -149,19 +149,24 @@ def session(folder, name, runs, header, netlist):
     return measured
 
 
-def search(folder, header, netlist, point=None):
-    """Best code at 1.8 V and 27 C, its frequency there and, if asked, at point (supply, temp)."""
-    measured = {}
-    codes = [START_CODE]
+def refine(folder, header, netlist, measured, codes, name, limit=MAX_RUNS):
+    """measured with codes and those that next_codes asks for added, at 1.8 V and 27 C, one
+    session a step; more than limit codes in all fail."""
     step = 0
     while codes:
-        if len(measured) + len(codes) > MAX_RUNS:
+        if len(measured) + len(codes) > limit:
             raise MeasureError(f"no bracket after {len(measured)} codes: {sorted(measured)}")
         runs = [(f"code_{c}", c, TRIM_VDD, TRIM_TEMP) for c in codes]
-        found = session(folder, f"search_{step}", runs, header, netlist)
+        found = session(folder, f"{name}_{step}", runs, header, netlist)
         measured.update({c: found[f"code_{c}"] for c in codes})
         codes = next_codes(measured)
         step += 1
+    return measured
+
+
+def search(folder, header, netlist, point=None):
+    """Best code at 1.8 V and 27 C, its frequency there and, if asked, at point (supply, temp)."""
+    measured = refine(folder, header, netlist, {}, [START_CODE], "search")
     best = best_code(measured)
     result = {"code": best, "freq_mhz": measured[best] / 1e6, "codes_simulated": len(measured)}
     if point:

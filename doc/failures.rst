@@ -403,4 +403,17 @@ In the CI run of 355b9fc the three gated runs stopped at signoff's default limit
 wall time, so the gated row was not measured and the run failed. With the kit's extracted flop
 on clk the deck costs more than with the flop's schematic (1242 CPU-s at slow_cold against about
 800), and it ran beside eleven other simulations on eight cores. The gated bench now has a
-75-minute limit. This was not rerun as a whole CI before the change was committed.
+75-minute limit. The CI runs of 49c855a and later passed with it.
+
+CI over its CPU budget after the review repairs
+-----------------------------------------------
+
+The CI run of 49c855a passed but took 264.7 CPU core-minutes, 11.9 percent over the 236.5 of
+5e75ea2, where the budget allowed 10 percent. The resumption holds, the standby counter and the
+flow had been added, and the gated, resumption, trim and drift decks loaded clk with a flop from
+the kit's layout, whose internal nodes switch at every clk edge. The routed counter's clk pin
+drives one ``clkbuf_2``, so that cell now loads clk (gated at slow_cold 474 against 534 CPU-s,
+1.4513 against 1.4504 counts, ``signoff sim`` side by side), and the trim search stops at a code
+within 0.5 percent of 8.00 MHz (drift at slow_cold 3 runs a point against 4, same figures). The
+CI run of 4ab1d2c took 207.6 core-minutes, although part of that drop is the machine's load: the
+unchanged main testbench read 174 minutes of simulation time against 214.
