@@ -62,7 +62,8 @@ Ports
    * - iref
      - input
      - 1.0 uA reference current into the pin, which sits at 0.61 V (typical), 0.67 V
-       (slow_cold) and 0.55 V (fast_hot)
+       (slow_cold) and 0.55 V (fast_hot) in the bias testbench (schematic, ``make corners`` on
+       a clean clone of 4ab1d2c)
    * - en
      - input
      - enable, active high; low stops every static current
@@ -281,7 +282,8 @@ Counter timing
 The counter has flops only, on five clocks (clk, strobe, idle, cmp_a and cmp_b), and the flow
 times nothing between them. Each crossing is safe because the analog side keeps an order of
 events, and two project rows measure it at every corner in the idle testbench, whose fourteen
-windows close at fourteen phases of the ring:
+windows close at fourteen phases of the ring (CI run of a9a273c, transistors, met on the
+schematic):
 
 .. list-table::
    :header-rows: 1
