@@ -113,7 +113,10 @@ Operating conditions
    * - ITD range
      - up to half a tone period of either sign
    * - Strobe
-     - at most one per window, kept at least 10 ns clear of idle's rise; pulse width at least 10 ns
+     - at most one per window, kept at least 10 ns clear of idle's rise; pulse width at least 10 ns;
+       the strobe that starts a reading comes at least 2 us after en rises, because the bias
+       settles for about 1.5 us after en (1.25 to 1.48 us, Design failures, Bias reference and
+       start-up) and the ring runs fast meanwhile
 
 Performance
 -----------

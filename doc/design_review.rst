@@ -405,6 +405,13 @@ README.
      - Fixed, typical, drawn blocks extracted, every core of the machine busy: -90 us at 5 kHz
        printed -1441 (1441.0 expected) in 122 minutes, and 120 us at 1 kHz printed 1922
        (1921.3 expected) in 163 minutes (``make typ`` of 2026-12-21, README).
+   * - (none)
+     - A reading begun soon after en reads high: the ring runs fast while the bias settles.
+     - low
+     - Datasheet: first strobe at least 2 us after en. README and SDC bound clk for a settled
+       bias only.
+     - documents
+     - Documented.
 
 Model and logic testbench
 -------------------------

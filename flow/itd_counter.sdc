@@ -1,10 +1,12 @@
 # Constraints of the ITD counter
 
 # clocks
-# The ring runs at 8 MHz at its trimmed code, (48 + 31) / (48 + code) times faster at code 31, and
-# up to 20 percent faster again with drift. That gives 14.1 MHz at fast_hot's code 7 and 1.98 V, and
-# 16.1 MHz even for a ring trimmed at code 0, so we declare 50 ns (20 MHz). The other clocks
-# switch microseconds apart, and the same period covers them.
+# With its bias settled, the ring runs at 8 MHz at its trimmed code, (48 + 31) / (48 + code) times
+# faster at code 31, and up to 20 percent faster again with drift. That gives 14.1 MHz at fast_hot's
+# code 7 and 1.98 V, and 16.1 MHz even for a ring trimmed at code 0, so we declare 50 ns (20 MHz).
+# This period does not cover start-up: for about 1.5 us after en rises, while the bias settles,
+# a ring let run clocks several times faster. The other clocks switch microseconds apart, and the
+# same period covers them.
 set period 50
 create_clock -name clk -period $period [get_ports clk]
 create_clock -name strobe -period $period [get_ports strobe]

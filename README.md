@@ -228,10 +228,14 @@ pending, so a window that never closes still lets a strobe through. window_d sta
 list for the glue's sake but the counter does not use it.
 
 `flow/run.py` takes the counter through the kit's stock OpenROAD flow on sky130_fd_sc_hd (config
-and SDC in `flow/`). The ring reaches at most 14.1 MHz at code 31 for a ring trimmed at code 7
-(fast_hot) with 20 percent of drift, and 16.1 MHz even for one trimmed at code 0, so the SDC
-declares it at 50 ns (20 MHz). The strobe, idle and comparator-line clocks get the same period,
-and all five are asynchronous groups. The `flow` bench times the routed
+and SDC in `flow/`). With its bias settled, the ring reaches at most 14.1 MHz at code 31 for a
+ring trimmed at code 7 (fast_hot) with 20 percent of drift, and 16.1 MHz even for one trimmed at
+code 0, so the SDC declares it at 50 ns (20 MHz). That bound does not cover start-up: while en is
+low the bias holds its mirror gate pgate_ring at vss, so for about 1.5 us after en rises, until the
+bias has settled (1.25 to 1.48 us, `doc/failures.rst`, Bias reference and start-up), a ring let
+run meanwhile clocks the counter several times faster than its settled rate. The datasheet's
+operating conditions keep readings out of that time. The strobe, idle and comparator-line clocks
+get the same period, and all five are asynchronous groups. The `flow` bench times the routed
 netlist with OpenSTA at the slow and the fast Liberty corner, one corner at a time with a 5
 percent derate, and counts routing and antenna violations.
 
