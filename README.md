@@ -232,7 +232,7 @@ and SDC in `flow/`). With its bias settled, the ring reaches at most 14.1 MHz at
 ring trimmed at code 7 (fast_hot) with 20 percent of drift, and 16.1 MHz even for one trimmed at
 code 0, so the SDC declares it at 50 ns (20 MHz). That bound does not cover start-up: while en is
 low the bias holds its mirror gate pgate_ring at vss, so for about 1.5 us after en rises, until the
-bias has settled (1.25 to 1.48 us, `doc/failures.rst`, Bias reference and start-up), a ring let
+bias has settled (1.25 to 1.48 us, Design failures, Bias reference and start-up), a ring let
 run meanwhile clocks the counter several times faster than its settled rate. The datasheet's
 operating conditions keep readings out of that time. The strobe, idle and comparator-line clocks
 get the same period, and all five are asynchronous groups. The `flow` bench times the routed
