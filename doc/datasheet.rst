@@ -147,7 +147,8 @@ Performance
      - transistors, met on the schematic
    * - Gated count, ten 4.000 us gates, worst start phase
      - at most 1.5 counts
-     - 1.45 counts
+     - 1.45 counts (1.62 at the worst fraction of the expected count, from the measured loss,
+       not yet a figure of the testbench, pending)
      - slow_cold
      - extracted
    * - Gate resumption, 14 held states
@@ -172,9 +173,10 @@ Performance
      - schematic, mismatch
    * - Model against the transistor count on the main function
      - at most 2 %
-     - 0.00, 0.39 and 0.33 % (typical, slow_cold, fast_hot)
+     - not measured, because the main testbench does not print it yet (pending); the model
+       testbench's own A-leading run reads 0.00, 0.39 and 0.33 % (typical, slow_cold, fast_hot)
      - slow_cold
-     - model and transistors, met on the schematic
+     - model and transistors, schematic
    * - Logic bench around the model
      - 0 failures
      - 0 of 34 cases
@@ -231,8 +233,9 @@ Performance
      - typical
      - RTL in Icarus
 
-The figures come from ``signoff run`` of ``signoff/itd.toml`` in the CI run of a9a273c on a clean
-clone (2026-12-21), which ended SIGNOFF PASS.
+The figures come from ``signoff run`` of ``signoff/itd.toml`` in the CI run of cb42197 on a clean
+clone (2026-12-22), and every figure reads as in the CI run of a9a273c. The run ended SIGNOFF OPEN,
+because the model row is not measured.
 
 "Extracted" rows simulate the ring, bias, buffer and hold timer from their extracted layouts and
 the kit cells that drive the ring's gate or load clk from the kit's layouts. The comparators and the

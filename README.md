@@ -34,8 +34,10 @@ measures on the blocks at each corner. `doc/datasheet.rst` is the datasheet.
 
 ## Results
 
-The figures below come from the `signoff run` of signoff/itd.toml in the CI run of a9a273c on a
-clean clone on 2026-12-21, which ended SIGNOFF PASS for every configuration. In the
+The figures below come from the `signoff run` of signoff/itd.toml in the CI run of cb42197 on a
+clean clone on 2026-12-22, and every figure reads as in the CI run of a9a273c. It ended SIGNOFF
+OPEN for itd, because the model row is not measured and stands in `signoff/pending`, and SIGNOFF
+PASS for the four block configurations. In the
 system rows the ring, the buffer, the hold timer and the bias are simulated from their extracted
 layouts (the bias with its parallel devices merged, see Layout), as are the kit cells that drive
 the ring's gate and load clk in the block testbenches. The comparators and the glue's kit cells
@@ -52,7 +54,7 @@ datasheet (`doc/datasheet.rst`) gives every row with its corner and its curves.
 | Frequency at the best code, 1.8 V and 27 C | 7.84 to 8.16 MHz | 7.967 to 8.010 MHz over the three corners | met |
 | Drift from the trimmed value | at most 20 % | 13.9 %, fast_hot at 1.98 V and 85 C | met |
 | Skew sigma at 1 kHz, 30 mismatch samples | at most 1.0 us | 0.49 us, typical | met on the schematic |
-| Model against the transistor count, main function, A leading | at most 2 % | 0.00 typical (320 and 320), 0.39 slow_cold (256 and 257), 0.33 fast_hot (302 and 303) | met on the schematic |
+| Model against the transistor count, main function, A leading | at most 2 % | not printed by the main testbench yet; the model testbench's own A-leading run stands in with 0.00 typical (320 and 320), 0.39 slow_cold (256 and 257), 0.33 fast_hot (302 and 303), schematic | not measured (pending) |
 | Logic testbench around the model | 0 failures | 0 of 34 cases | met |
 | Outputs unknown after reset in Icarus | 0 | 0 | met |
 | Setup slack of the routed counter, slow corner, 5 % derate | at least 0 ns | 13.884 ns | met |
@@ -67,7 +69,11 @@ datasheet (`doc/datasheet.rst`) gives every row with its corner and its curves.
 
 The loss per hold of the ring, which the plan budgets at 5 ns, reads 2.30, 10.78 and -5.51 ns
 (a gain) in the gated testbench at typical, slow_cold and fast_hot, so slow_cold misses the budget.
-It stands in `signoff/pending` with its three recorded attempts (`doc/failures.rst`).
+It stands in `signoff/pending` with its three recorded attempts (`doc/failures.rst`). The locked
+gated row takes the count error at the worst fraction of the expected count as well as the worst
+start phase, which the gated testbench does not compute yet. Over the nine holds the ring lost
+0.17, 0.62 and 0.37 counts, so that worst case is 1.17, 1.62 and 1.38 counts and slow_cold would
+miss the 1.5-count limit. This also stands in `signoff/pending`.
 
 The drawn blocks' own rows, extracted, at typical, slow_cold and fast_hot (same CI run, SIGNOFF
 PASS each, with the bias and buffer faults caught):
@@ -181,7 +187,10 @@ corners read 67 minutes of simulation time; a `make corners` run shared the mach
 first 33 minutes. Before the model, the CI runs of 4ab1d2c and 49c855a took 207.6 and 264.7
 core-minutes, with the same main testbench reading 174 and 214 minutes of simulation time. The
 CPU time of one run grows with everything else the machine is doing, so we compare it only
-between runs on one machine and say what else was running.
+between runs on one machine and say what else was running. The CI run of cb42197 took 20.8
+minutes and 118.5 CPU core-minutes with nothing else running, and its unchanged main testbench read
+66.4 minutes of simulation time against 174 and 214, so the machine or its load differed and
+this run is not compared with the runs above.
 
 Two studies run outside CI and are recorded in `doc/`. `python3 benches/convergence.py --corner
 slow_cold` runs the gated testbench on several transient settings side by side and prints the
@@ -247,7 +256,9 @@ ring is a phase that advances at the settled frequency while the gate is open, h
 closed and loses the measured time at each hold. The `model` testbench (`benches/model_run.py`)
 measures those parameters at the corner from short runs of the blocks as they sit in the front
 end, runs the model in Icarus on the main function, runs the transistor main deck with channel A
-leading, and prints `agreement_pct`. It also prints `rms_error_us` over 200 noisy events. That
+leading, and prints `agreement_pct`. The locked model row takes its figure from the main
+testbench instead, which does not print it yet, so the row is not measured and this figure stands
+in. The model testbench also prints `rms_error_us` over 200 noisy events. That
 noise is an estimate from a `.noise` run of the comparator with its 10 kOhm source, because
 ngspice's devices are silent in a transient, and it is drawn with a fixed seed. The comparator
 testbench runs the model's comparator deck alone and holds the hysteresis to the plan's 10 to
