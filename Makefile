@@ -55,8 +55,10 @@ mc:
 datasheet: $(GDS) $(MERGED)
 	$(PYTHON) doc/curves.py
 
-# drawn blocks: gdstk, then Magic DRC, netgen LVS and extraction through signoff
+# drawn blocks: gdstk, the implant enclosure rules that signoff's decks leave out, then Magic DRC,
+# netgen LVS and extraction through signoff
 layout: $(GDS) $(MERGED) $(DRAWN:%=doc/layout_%.png)
+	$(PYTHON) layout/implants.py $(GDS)
 	set -e; for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs,pex; done
 
 build/gds/%.gds: layout/%.py layout/sky130.py cells/%.spice
@@ -83,6 +85,7 @@ $(COUNTER_SPICE): $(ROUTED) flow/to_spice.py
 	$(PYTHON) flow/to_spice.py $< $@ --ports $(COUNTER_PORTS)
 
 test: rtl $(GDS) $(MERGED) $(COUNTER_SPICE)
+	$(PYTHON) layout/implants.py $(GDS)
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config; done
 

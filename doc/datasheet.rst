@@ -530,7 +530,8 @@ machine on 2026-12-21.
      - the counter through the stock OpenROAD flow, with its slack and violations
      - 1.5 minutes
    * - ``make layout``
-     - gdstk drawings, DRC, LVS and extraction of the four drawn blocks, and their plots
+     - gdstk drawings, the implant enclosure rules nsd.5a and psd.5a, DRC, LVS and extraction
+       of the four drawn blocks, and their plots
      - under a minute with the GDS built
    * - ``make corners``
      - the block testbenches at the three corners and three crossings, into ``doc/corners.rst``

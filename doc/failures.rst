@@ -222,6 +222,17 @@ the 5 nm grid. The layout primitives snapped each contact pad inwards, so the pa
 its enclosure of the cut, and the CI run of 259837a failed on the ring's Magic DRC alone. Pads
 now snap outwards from the cut, which keeps the enclosure at any width.
 
+Implant edges between grid points broke nsd.5a and psd.5a
+---------------------------------------------------------
+
+A tap strip is 0.295 um tall, so its edges fall between points of the 5 nm grid, as do some
+device edges. The layout primitives snapped the tap or diffusion and its implant each on its own,
+so the two could round apart and leave 0.120 um where the kit's rules need 0.125. On the blocks
+of bc9ac57 ``layout/implants.py`` read 13 such places on nsdm and 4 on psdm in the bias, and 1,
+1 and 8 on psdm in the buffer, the hold timer and the ring. signoff's DRC check does not report
+these rules. Implants, threshold layers and wells are now drawn around the diffusion as it lands
+on the grid, and ``make test`` runs the implant check on every drawn block.
+
 Extracted bias doubled the CPU time of every system testbench
 -------------------------------------------------------------
 

@@ -65,6 +65,14 @@ def box(cell, layer, x0, y0, x1, y1):
                              layer=LAYER[layer][0], datatype=LAYER[layer][1]))
 
 
+def around(cell, layer, x0, y0, x1, y1, margin):
+    """A layer around the box (x0, y0, x1, y1) by margin on every side, measured from the box as box()
+    snaps it, so a diffusion edge that falls between grid points still gets the whole enclosure."""
+    left, right = snap(min(x0, x1)), snap(max(x0, x1))
+    bottom, top = snap(min(y0, y1)), snap(max(y0, y1))
+    box(cell, layer, left - margin, bottom - margin, right + margin, top + margin)
+
+
 def wire(cell, layer, points, width):
     """A Manhattan wire through the points, each end extended by half its width."""
     half = width / 2
@@ -151,12 +159,11 @@ def mos(cell, kind, w, lengths, x, y, heads="below", contacts=None, head_at=None
 
     # diffusion and implants
     box(cell, "diff", x, at(0), x1, at(w))
-    enclosure = RULE["implant.enc"]
-    box(cell, implant, x - enclosure, at(-enclosure), x1 + enclosure, at(w + enclosure))
+    around(cell, implant, x, at(0), x1, at(w), RULE["implant.enc"])
     if threshold:
-        box(cell, threshold, x - RULE["lvtn.enc"], at(-RULE["lvtn.enc"]), x1 + RULE["lvtn.enc"], at(w + RULE["lvtn.enc"]))
+        around(cell, threshold, x, at(0), x1, at(w), RULE["lvtn.enc"])
     if implant == "psdm":
-        box(cell, "nwell", x - RULE["nwell.enc"], at(-RULE["nwell.enc"]), x1 + RULE["nwell.enc"], at(w + RULE["nwell.enc"]))
+        around(cell, "nwell", x, at(0), x1, at(w), RULE["nwell.enc"])
 
     # source and drain contacts
     licons = _count(w - 2 * RULE["licon.diff_enc"], RULE["licon"], RULE["licon.space"])
@@ -216,11 +223,9 @@ def tap(cell, kind, x0, x1, y):
     """
     height = RULE["licon"] + 2 * RULE["licon.diff_enc"] + 0.005
     box(cell, "tap", x0, y - height / 2, x1, y + height / 2)
-    enclosure = RULE["implant.enc"]
-    box(cell, "psdm" if kind == "ptap" else "nsdm", x0 - enclosure, y - height / 2 - enclosure, x1 + enclosure, y + height / 2 + enclosure)
+    around(cell, "psdm" if kind == "ptap" else "nsdm", x0, y - height / 2, x1, y + height / 2, RULE["implant.enc"])
     if kind == "ntap":
-        well = RULE["nwell.enc"]
-        box(cell, "nwell", x0 - well, y - height / 2 - well, x1 + well, y + height / 2 + well)
+        around(cell, "nwell", x0, y - height / 2, x1, y + height / 2, RULE["nwell.enc"])
     middle = (x0 + x1) / 2
     length = x1 - x0 - 2 * RULE["licon.tap_enc_dir"]
     for offset in _spread(_count(length, RULE["licon"], RULE["licon.space"]), RULE["licon"] + RULE["licon.space"]):

@@ -25,8 +25,9 @@ outputs differ for 20 us twice a period, so one period reads 2 x 20 us x 8 MHz =
 The analog blocks are hand-written SPICE on the kit's devices in `cells/`, one block a file, and
 the glue between them is kit standard cells at transistor level in `cells/itd_frontend.spice`.
 The ring, the bias with its common-centroid trim array, the buffer and the hold timer are drawn
-with gdstk (`layout/`), one short script a block, and pass Magic DRC, netgen LVS and extraction
-through signoff's own checks. The comparators stay schematic.
+with gdstk (`layout/`), one short script a block. They pass Magic DRC, netgen LVS and extraction
+through signoff's own checks, and the implant enclosure rules that the project checks itself.
+The comparators stay schematic.
 The counter is synthesisable SystemVerilog (`rtl/itd_counter.sv`) that runs inside ngspice
 through d_cosim on Icarus. A real-number SystemVerilog model of the front end
 (`model/itd_frontend_model.sv`) drives the same RTL, with parameters that the model testbench
@@ -117,8 +118,13 @@ after the last clk edge, and the bias gave 1.22 to 1.89 uA at code 12, inside th
 
 Each drawn block has its own configuration in `signoff/` of kind analog, which checks DRC (the
 kit's KLayout deck and Magic's full rules), LVS and extraction, and holds one row on that block
-alone at the three corners. The system configuration `signoff/itd.toml` simulates all four drawn
-blocks from their extracted netlists. For the bias it takes Magic's netlist with its parallel
+alone at the three corners. That DRC check does not report the kit's implant enclosure rules
+nsd.5a and psd.5a: every diffusion or tap at least 0.125 um inside its nsdm or psdm.
+`layout/implants.py` checks both on each drawn block in `make layout` and `make test`, and fails
+on any violation; `make layout` on 2026-12-24 read 0 for both rules in all four blocks. The
+layout primitives draw implants, threshold layers and wells around the diffusion as it lands on
+the 5 nm grid. The system configuration `signoff/itd.toml` simulates all four drawn blocks from
+their extracted netlists. For the bias it takes Magic's netlist with its parallel
 devices merged (`layout/merge_parallel.py`, written by `make layout` and `make test`): each group
 of fingers or units on the same nets becomes one device with `m` and the kit's `mult`, which
 gives it the mismatch spread of the group's sum, and the 52 shorted dummies are dropped. Every
@@ -141,8 +147,8 @@ The plots are `doc/layout_itd_*.png`, made by `layout/plot.py` from the built GD
 
 The project needs these on the machine: ngspice 45 with d_cosim and Icarus's `ivlng` library,
 Icarus Verilog, Yosys with its slang front end and OpenROAD-flow-scripts under `$FLOW_HOME`,
-Python 3 with numpy, pytest and matplotlib (`requirements.txt`), GNU make, the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/itd.toml` judges
+Python 3 with numpy, pytest, matplotlib, gdstk and KLayout's module (`requirements.txt`), GNU
+make, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/itd.toml` judges
 every row of the specification at the typical, slow_cold and fast_hot corners and prints a
 verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending` with its reason.
@@ -170,7 +176,7 @@ More targets run outside CI and record what they find. Their run times are in th
 ```
 make model      # the model testbench at typical: parameters, model count, transistor count, noisy events
 make flow       # the counter through the stock OpenROAD flow, with its slack and violations
-make layout     # gdstk drawings, then DRC, LVS and extraction of each drawn block through signoff
+make layout     # gdstk drawings, the implant rules, then DRC, LVS and extraction through signoff
 make corners    # block testbenches at the three corners and the crossings, into doc/corners.rst
 make mc         # trim law under mismatch, 30 fixed-seed samples (doc/trim_mismatch.rst)
 make datasheet  # the datasheet's curves, doc/curve_*.png, from the runs that doc/curves.py names
@@ -198,6 +204,12 @@ table of `doc/convergence.rst` (about 30 minutes on 6 cores, most of it the 0.2 
 runs the main testbench at fast_hot three times, the last two with the first counted window
 closing just past the ring tap's rising and falling crossings, and prints what the 80 us hold
 after it did (about 22 minutes, recorded under DR7 in `doc/design_review.rst`).
+
+## Known issues
+
+Rules of the kit or of the project that `signoff` does not check, and that a drawn block misses,
+are listed here by the name of their signoff item. None is listed now. The implant enclosure
+rules nsd.5a and psd.5a are of this kind and are met (see Layout).
 
 ## Ports of itd_frontend
 
