@@ -1,8 +1,8 @@
 """Checks the implant enclosure rules nsd.5a and psd.5a on drawn layouts.
 
 Every diffusion or tap that touches nsdm (psdm) must lie inside it with at least 0.125 um to its
-edge, measured as a Euclidean distance. The kit's KLayout deck and Magic's rules, as signoff runs
-them on these blocks, do not check either rule. A diffusion that reaches out of its implant counts
+edge, measured as a Euclidean distance. The kit's KLayout decks here hold neither rule, and
+signoff's DRC check, with those decks and Magic's rules, does not report them. A diffusion that reaches out of its implant counts
 as a violation too. The rules exempt an edge where N and P implants butt on one diffusion; this
 check reports such an edge, and none of the drawn blocks has one.
 
@@ -52,11 +52,11 @@ def violations(path):
     if all(region.is_empty() for region in implants.values()):
         raise LayoutError(f"{path}: no nsdm or psdm drawn")
 
+    distance = round(ENCLOSURE / dbu)
     found = {}
     for rule, implant in implants.items():
         inside = active.interacting(implant)
         places = []
-        distance = round(ENCLOSURE / dbu)
         for pair in inside.enclosed_check(implant, distance, False, db.Metrics.Euclidian).each():
             box = pair.bbox()
             places.append((box.center().x * dbu, box.center().y * dbu))

@@ -92,7 +92,6 @@ def test_missing_garbled_or_empty_input_fails(tmp_path):
     assert implants.main([]) == 2
 
 
-
 @pytest.mark.parametrize("planted", [False, True])
 def test_planted_tap_implant_bug_is_caught_on_the_drawn_buffer(tmp_path, planted):
     """The buffer drawn from a copy of layout/, with and without the planted tap bug."""
